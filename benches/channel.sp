@@ -7,7 +7,13 @@ ilit pd_lit 0 {125n + 0}
 
 .control
 save v(out_p) v(out_n) v(valid) v(reset_lv) v(vdda) i(vvdda) i(vdvdd)
-tran 50n 280u
+save v(xchannel.integrate) v(xchannel.integrateb) v(xchannel.reset) v(xchannel.resetb) v(xchannel.track) v(xchannel.trackb)
+save v(xchannel.xlsintegrate.na) v(xchannel.xlsintegrate.nb) v(integrate_lv)
+save v(xchannel.xcore.xactive.sum) v(pd_lit) v(xchannel.xhold.holdn) v(xchannel.xhold.xsiden.swin)
+save v(xchannel.outp) v(xchannel.outn) v(xchannel.xcore.vint) v(xchannel.vbn)
+save v(xchannel.xcore.xs2d.xfollow.o1) v(xchannel.xcore.xs2d.xinvert.o1)
+save v(xchannel.xcore.xactive.xamp.fb) v(xchannel.xcore.xactive.xamp.yb)
+tran 50n 290u
 let vdiff = v(out_p) - v(out_n)
 
 * read Vdiff at the first valid edge
@@ -27,7 +33,7 @@ if tframe > 1
   echo "error: second frame never started"
   quit 1
 end
-let tend = tframe + 133u
+let tend = tframe + 138u
 let qa = 1e99
 let qd = 1e99
 meas tran qa integ i(vvdda) from=$&tframe to=$&tend
@@ -36,14 +42,39 @@ if (qa > 1) or (qd > 1)
   echo "error: supply integral failed"
   quit 1
 end
-let idd = -(qa + qd) / 133u * 1000
+let idd = -(qa + qd) / 138u * 1000
 
-* find the highest gate or drain voltage of any hv device
-* Nothing is boosted, so it is the analog supply that the switch gates swing to.
-let vmax = vecmax(v(vdda))
+* find the largest gate-source voltage of the level-shifter outputs, switches and output devices
+let vgs = vecmax(abs(v(xchannel.xlsintegrate.na)))
+let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xlsintegrate.na))))
+let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xlsintegrate.nb))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.reset) - v(xchannel.xcore.xactive.sum))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.resetb) - v(xchannel.xcore.xactive.sum))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.integrate) - v(xchannel.xcore.xactive.sum))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.integrateb) - v(pd_lit))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.track) - v(xchannel.xhold.holdn))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.trackb) - v(xchannel.xhold.xsiden.swin))))
+let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xcore.xs2d.xfollow.o1))))
+let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xcore.xs2d.xinvert.o1))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.vbn))))
+
+* and the largest drain-source voltage of the same devices
+let vds = vecmax(abs(v(xchannel.integrate)))
+let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.integrate))))
+let vds = max(vds, vecmax(abs(v(xchannel.integrateb))))
+let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.integrateb))))
+let vds = max(vds, vecmax(abs(v(xchannel.xlsintegrate.nb) - v(integrate_lv))))
+let vds = max(vds, vecmax(abs(v(xchannel.xcore.xactive.sum) - v(xchannel.xcore.vint))))
+let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.outp))))
+let vds = max(vds, vecmax(abs(v(xchannel.outp))))
+let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.outn))))
+let vds = max(vds, vecmax(abs(v(xchannel.outn))))
+let vds = max(vds, vecmax(abs(v(xchannel.xcore.xactive.xamp.fb) - v(xchannel.xcore.vint))))
+let vds = max(vds, vecmax(abs(v(xchannel.xcore.vint) - v(xchannel.xcore.xactive.xamp.yb))))
 
 echo "vdiff_fs_v = $&vfs"
-echo "max_device_v = $&vmax"
+echo "max_gate_source_v = $&vgs"
+echo "max_drain_source_v = $&vds"
 echo "idd_ma = $&idd"
 .endc
 

@@ -1,6 +1,5 @@
 * Whole-channel test fixture
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include benches/sequencer_drive.spice
 .include ip/integrator.spice
 .include ip/s2d.spice
@@ -32,14 +31,14 @@ rcap0 dvdd cap0 1k
 rcap1 dvdd cap1 1k
 
 * run the sequencer in co-simulation, with kit buffers on dvdd
-xsequencer clk rst_n tint0 tint1 tint2 cap0 cap1 reset_lv track_lv en1_lv en2_lv en3_lv valid dvdd 0 sequencer_drive
+xsequencer clk rst_n tint0 tint1 tint2 cap0 cap1 reset_lv integrate_lv track_lv en1_lv en2_lv en3_lv valid dvdd 0 sequencer_drive
 
 * add the photodiode junctions
 cpdlit pd_lit 0 10p
 cpddark pd_dark 0 10p
 
 * place the channel and the ADC loads
-xchannel vdda 0 dvdd vcm ibias pd_lit pd_dark reset_lv track_lv en1_lv en2_lv en3_lv out_p out_n channel
+xchannel vdda 0 dvdd vcm ibias pd_lit pd_dark reset_lv integrate_lv track_lv en1_lv en2_lv en3_lv out_p out_n channel
 cloadp out_p 0 5p
 cloadn out_n 0 5p
 

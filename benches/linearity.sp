@@ -4,17 +4,17 @@
 
 * step the light inside each reset phase, 2 5 10 20 40 60 80 100 percent of 125 nA
 ilit pd_lit 0 pwl(0 {2.5n + 0}
-+ 145.4u {2.5n + 0} 145.6u {6.25n + 0}
-+ 278.4u {6.25n + 0} 278.6u {12.5n + 0}
-+ 411.4u {12.5n + 0} 411.6u {25n + 0}
-+ 544.4u {25n + 0} 544.6u {50n + 0}
-+ 677.4u {50n + 0} 677.6u {75n + 0}
-+ 810.4u {75n + 0} 810.6u {100n + 0}
-+ 943.4u {100n + 0} 943.6u {125n + 0})
++ 150.4u {2.5n + 0} 150.6u {6.25n + 0}
++ 288.4u {6.25n + 0} 288.6u {12.5n + 0}
++ 426.4u {12.5n + 0} 426.6u {25n + 0}
++ 564.4u {25n + 0} 564.6u {50n + 0}
++ 702.4u {50n + 0} 702.6u {75n + 0}
++ 840.4u {75n + 0} 840.6u {100n + 0}
++ 978.4u {100n + 0} 978.6u {125n + 0})
 
 .control
 save v(out_p) v(out_n) v(valid) v(reset_lv)
-tran 50n 1080u
+tran 50n 1120u
 let vdiff = v(out_p) - v(out_n)
 
 * read Vdiff at the valid edge of each frame
@@ -53,7 +53,7 @@ let k = 1
 while k < 8
   let tframe = 1e99
   meas tran tframe when v(reset_lv)=$&half_dvdd rise=$&k td=20u
-  let tstep = 12.4u + 133u * k
+  let tstep = 12.4u + 138u * k
   if (tframe > tstep) or (tframe + 4u < tstep + 0.2u)
     echo "error: light step $&k is outside the reset phase"
     quit 1

@@ -1,18 +1,38 @@
 * Capacitive transimpedance integrator
 
-.subckt integrator sum out vcm reset resetb en1 en1b en2 en2b en3 en3b vbn vbp vbcn vbcp vdda vssa
+.subckt integrator pd out vcm reset resetb integrate integrateb en1 en1b en2 en2b en3 en3b vbn vbp vbcn vbcp vdda vssa
 
 * op-amp, + input on vcm
 xamp vcm sum out vbn vbp vbcn vbcp vdda vssa ota_n
 
-* capacitor array and switches
-xarray sum out vcm reset resetb en1 en1b en2 en2b en3 en3b vdda vssa integrator_array
+* capacitor array, steering swap and switches
+xarray pd sum out vcm reset resetb integrate integrateb en1 en1b en2 en2b en3 en3b vdda vssa integrator_array
 
 .ends integrator
 
 * The array is a subcircuit of its own so that the stability bench can open
 * the loop at the op-amp output without a copy of the array.
-.subckt integrator_array sum out vcm reset resetb en1 en1b en2 en2b en3 en3b vdda vssa
+.subckt integrator_array pd sum out vcm reset resetb integrate integrateb en1 en1b en2 en2b en3 en3b vdda vssa
+
+* steering swap, diode side
+* The diode keeps Cd times (1/gm + Ron) of any light still on when the window
+* closes, so this switch is wide. Its PMOS junctions add to the summing-node leak.
+xsteern pd integrate sum vssa sg13_hv_nmos w=16u l=0.6u ng=2 ; 260 to 390 Ohm with the PMOS at the locked corners
+xsteerp pd integrateb sum vdda sg13_hv_pmos w=16u l=0.5u ng=2 ; pairs with xsteern
+xdparkn vcm integrateb pd vssa sg13_hv_nmos w=2u l=0.6u ; holds the parked diode's bias, carries at most 0.5 uA
+xdparkp vcm integrate pd vdda sg13_hv_pmos w=2u l=0.5u ; pairs with xdparkn
+
+* steering swap, parking side
+* The parking capacitor stands in for the diode while it is parked, so the loop keeps
+* about the integrating feedback factor in reset and stop. While integrating it is held at vcm.
+xpsteern park integrateb sum vssa sg13_hv_nmos w=8u l=0.6u ; same as a bank switch
+xpsteerp park integrate sum vdda sg13_hv_pmos w=8u l=0.5u ; pairs with xpsteern
+xpparkn vcm integrate park vssa sg13_hv_nmos w=2u l=0.6u ; same as a bank park switch
+xpparkp vcm integrateb park vdda sg13_hv_pmos w=2u l=0.5u ; pairs with xpparkn
+xcpa park vcm cap_cmim w=36.5u l=36.5u ; 2.0 pF unit of the array, top plate toward the summing node
+xcpb park vcm cap_cmim w=36.5u l=36.5u
+xcpc park vcm cap_cmim w=36.5u l=36.5u
+xcpd park vcm cap_cmim w=36.5u l=36.5u
 
 * reset switch across the array
 xrstn sum reset out vssa sg13_hv_nmos w=4u l=0.6u ; 2.3 kOhm with the PMOS at ss and 125 C, settles in far less than 4 cycles, rated L for vdda on the gate

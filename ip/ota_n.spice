@@ -3,15 +3,15 @@
 .subckt ota_n inp inn out vbn vbp vbcn vbcp vdda vssa
 
 * tail
-XMT tail vbn vssa vssa sg13_hv_nmos w=48u l=8u ng=6 ; three NMOS units, 30 uA, most of the folding current goes to the pair for gm
+XMT tail vbn vssa vssa sg13_hv_nmos w=96u l=8u ng=12 ; six NMOS units, 60 uA, so the integrators' pair keeps 0.45 mS hot
 
 * input pair
-XM1 fa inp tail vssa sg13_hv_nmos w=200u l=2u ng=20 ; weak inversion for gm, 400 um2 for flicker noise
-XM2 fb inn tail vssa sg13_hv_nmos w=200u l=2u ng=20 ; matched to XM1
+XM1 fa inp tail vssa sg13_hv_nmos w=200u l=1u ng=20 ; near weak inversion for gm, 200 um2 for flicker noise, small gate on the summing node
+XM2 fb inn tail vssa sg13_hv_nmos w=200u l=1u ng=20 ; matched to XM1
 
 * folding sources
-XMP1 fa vbp vdda vdda sg13_hv_pmos w=108u l=4u ng=9 ; 2.25 PMOS units, 22.5 uA, 432 um2 because its flicker noise dominates
-XMP2 fb vbp vdda vdda sg13_hv_pmos w=108u l=4u ng=9 ; matched to XMP1
+XMP1 fa vbp vdda vdda sg13_hv_pmos w=180u l=4u ng=15 ; 3.75 PMOS units, 37.5 uA, 720 um2 because its flicker noise dominates
+XMP2 fb vbp vdda vdda sg13_hv_pmos w=180u l=4u ng=15 ; matched to XMP1
 
 * PMOS cascodes
 XMC1 xa vbcp fa vdda sg13_hv_pmos w=80u l=1u ng=8 ; high density for a low saturation voltage at the top of the swing

@@ -8,13 +8,16 @@ module sequencer (
     input  logic [2:0] tint_sel,
     input  logic [1:0] cap_sel,
     output logic       reset,
+    output logic       integrate,
     output logic       track,
     output logic [3:1] en,
     output logic       valid
 );
 
-    localparam logic [7:0] RESET_CYCLES = 8'd4;
-    localparam logic [7:0] TRACK_CYCLES = 8'd8;
+    localparam logic [7:0] RESET_CYCLES  = 8'd4;
+    localparam logic [7:0] SETTLE_CYCLES = 8'd1;
+    localparam logic [7:0] STOP_CYCLES   = 8'd4;
+    localparam logic [7:0] TRACK_CYCLES  = 8'd8;
 
     logic [1:0] release_sync;
     logic       run_n;
@@ -24,6 +27,9 @@ module sequencer (
     logic [7:0] next_cycle;
     logic [2:0] tint_held;
     logic [7:0] window;
+    logic [7:0] open_cycle;
+    logic [7:0] close_cycle;
+    logic [7:0] track_cycle;
     logic [7:0] sample_cycle;
 
     // Synchronise the release of rst_n
@@ -37,8 +43,12 @@ module sequencer (
     assign run_n = release_sync[1];
 
     // Decode the latched window
+    // The last cycle of a frame is the gap after the sample edge.
     assign window       = {1'b0, tint_held, 4'b0000} + 8'd16;
-    assign sample_cycle = RESET_CYCLES + window;
+    assign open_cycle   = RESET_CYCLES + SETTLE_CYCLES;
+    assign close_cycle  = open_cycle + window;
+    assign track_cycle  = close_cycle - TRACK_CYCLES;
+    assign sample_cycle = close_cycle + STOP_CYCLES;
 
     // Step the frame counter
     always_comb begin
@@ -73,14 +83,16 @@ module sequencer (
     // window, so the settings latched at that same edge are not needed yet.
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            reset   <= 1'b1;
-            track   <= 1'b0;
-            valid   <= 1'b0;
-            sampled <= 1'b0;
+            reset     <= 1'b1;
+            integrate <= 1'b0;
+            track     <= 1'b0;
+            valid     <= 1'b0;
+            sampled   <= 1'b0;
         end else begin
-            reset <= next_cycle < RESET_CYCLES;
-            track <= next_cycle >= sample_cycle - TRACK_CYCLES && next_cycle < sample_cycle;
-            valid <= sampled && next_cycle >= 8'd1 && next_cycle < sample_cycle - TRACK_CYCLES;
+            reset     <= next_cycle < RESET_CYCLES;
+            integrate <= next_cycle >= open_cycle && next_cycle < close_cycle;
+            track     <= next_cycle >= track_cycle && next_cycle < sample_cycle;
+            valid     <= sampled && next_cycle >= 8'd1 && next_cycle < track_cycle;
             if (running && next_cycle == sample_cycle) sampled <= 1'b1;
         end
     end
