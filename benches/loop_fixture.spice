@@ -6,8 +6,14 @@
 
 * state of the run, changed by the control blocks
 * vi and ii are the injection sources of the loops, zero when closed
-.param reset_on=0 banks_on=1 vint_rise=0 rdc=1meg light_ac=0
+.param reset_on=0 integrate_on=1 banks_on=1 vint_rise=0 light_ac=0
 .param vi1=0 ii1=0 vi2=0 ii2=0 vi3=0 ii3=0 vi4=0 ii4=0 vi5=0 ii5=0
+
+* allow the operating point more iterations
+* At ss and -40 C Newton's method needs over 100 steps here, and once gmin and source
+* stepping fail ngspice falls back to a transient operating point, in which the
+* 1 TH inductors carry no current and vint lands anywhere.
+.option itl1=1000
 
 * supply and bias
 vvdda vdda 0 {vdd}
@@ -20,6 +26,8 @@ xbias ibias vbn vbp vbcn vbcp vdda 0 bias
 * set the switch lines
 vreset reset 0 {vdd * reset_on}
 vresetb resetb 0 {vdd * (1 - reset_on)}
+vintegrate integrate 0 {vdd * integrate_on}
+vintegrateb integrateb 0 {vdd * (1 - integrate_on)}
 ven1 en1 0 {vdd * banks_on}
 ven1b en1b 0 {vdd * (1 - banks_on)}
 ven2 en2 0 {vdd * banks_on}
@@ -30,23 +38,23 @@ vtrack track 0 {vdd}
 vtrackb trackb 0 {0 + 0}
 
 * active integrator, loop opened at the op-amp output
-* The noiseless 1 MOhm gives the summing node a DC path so that an operating
-* point exists while integrating, and the light holds vint at vint_rise above
-* vcm (0.5 V is full scale). 10 GOhm, and even 100 MOhm, left no operating
-* point that ngspice could find at ss and -40 C, and 10 GOhm turns the hot
-* junction leakage of the summing node into most of a volt.
-xampa vcm pd_lit amp_vint vbn vbp vbcn vbcp vdda 0 ota_n
+* The 1 TH inductor is the summing node's DC path, a short at the operating point
+* and open from 1 Hz up. Its series source holds vint at vint_rise above vcm,
+* which stands for the light of the full-scale state.
+xampa vcm suma amp_vint vbn vbp vbcn vbcp vdda 0 ota_n
 vpint vint amp_vint dc 0 ac {vi1}
 ipint 0 amp_vint dc 0 ac {ii1}
-xarraya pd_lit vint vcm reset resetb en1 en1b en2 en2b en3 en3b vdda 0 integrator_array
-rdca vint pd_lit {rdc} noisy=0
+xarraya pd_lit suma vint vcm reset resetb integrate integrateb en1 en1b en2 en2b en3 en3b vdda 0 integrator_array
+ldca vint dca 1t
+vdca dca suma {vint_rise}
 cpdlit pd_lit 0 10p
-ilit pd_lit 0 dc {vint_rise / rdc} ac {light_ac}
-.nodeset v(vint)={1.5 + vint_rise} v(pd_lit)=1.5 v(vdvcm)=1.5 v(pd_dark)=1.5
+ilit pd_lit 0 dc 0 ac {light_ac}
+.nodeset v(vint)={1.5 + vint_rise} v(suma)=1.5 v(vdvcm)=1.5 v(sumr)=1.5
 
-* replica integrator, closed
-xreplica pd_dark vdvcm vcm reset resetb en1 en1b en2 en2b en3 en3b vbn vbp vbcn vbcp vdda 0 integrator
-rdcr vdvcm pd_dark {rdc} noisy=0
+* replica integrator, closed, drawn out the same way for its DC path
+xampr vcm sumr vdvcm vbn vbp vbcn vbcp vdda 0 ota_n
+xarrayr pd_dark sumr vdvcm vcm reset resetb integrate integrateb en1 en1b en2 en2b en3 en3b vdda 0 integrator_array
+ldcr vdvcm sumr 1t
 cpddark pd_dark 0 10p
 
 * core wire loads

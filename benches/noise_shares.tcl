@@ -7,8 +7,8 @@ set full_scale_v 1.0
 # share names, matched in this order against the instance path of each contribution
 set groups {
     flicker              {flicker|1/f}
-    integrator_opamps    {\.xampa\.|\.xreplica\.xamp\.}
-    integrator_switches  {\.xarraya\.|\.xreplica\.xarray\.}
+    integrator_opamps    {\.xampa\.|\.xampr\.}
+    integrator_switches  {\.xarraya\.|\.xarrayr\.}
     s2d_opamps           {\.xfollow\.|\.xinvert\.}
     s2d_resistors        {\.xnetwork\.}
     hold_buffer_p        {\.xbufp\.}
@@ -66,7 +66,16 @@ puts stderr "noise_shares: reading $folder"
 
 set totals [read_pairs [file join $folder noise_totals.txt] 1]
 set log [read_pairs [file join $folder run.log] 0]
-set reset_uv [log_figure $log reset_ktc_uv]
+
+# Take the sampled kT/C terms from the log, each in uV rms of Vdiff
+set sampled {}
+foreach term {reset steering} {
+    set value [log_figure $log ${term}_ktc_uv]
+    if {!($value >= 0)} {
+        fail "${term}_ktc_uv is $value"
+    }
+    lappend sampled $term $value
+}
 
 # Keep the output contributions. A device's own total is dropped where its
 # parts are listed too, so nothing is counted twice.
@@ -127,10 +136,14 @@ if {$total <= 0 || abs($sum - $total) > 0.01 * $total} {
 }
 
 # Print each share and the dynamic range.
-puts "share_reset_uv = [format %.4g $reset_uv]"
+set sampled_power 0.0
+foreach {term value} $sampled {
+    puts "share_${term}_uv = [format %.4g $value]"
+    set sampled_power [expr {$sampled_power + ($value * 1e-6) ** 2}]
+}
 foreach share [concat [dict keys $groups] other] {
     puts "share_${share}_uv = [format %.4g [expr {sqrt($power($share)) * 1e6}]]"
 }
-set noise_v [expr {sqrt($total + ($reset_uv * 1e-6) ** 2)}]
+set noise_v [expr {sqrt($total + $sampled_power)}]
 puts "noise_uv = [format %.4g [expr {$noise_v * 1e6}]]"
 puts "dr_db = [format %.3f [expr {20 * log10($full_scale_v / $noise_v)}]]"

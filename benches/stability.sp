@@ -11,25 +11,32 @@ let pm_buffer = 1000
 let expect = 0
 let tv = 0
 
-* states 0 to 4: reset, 32 pF dark, 32 pF full scale, 8 pF dark, 8 pF full scale
+* states 0 to 7: reset at 32 and 8 pF, integrating at 32 pF dark and full scale,
+* integrating at 8 pF dark and full scale, parked at 32 and 8 pF after a full-scale window
 * loops 1 to 5: integrator, follower, inverter, P and N hold buffers
-foreach state 0 1 2 3 4
+foreach state 0 1 2 3 4 5 6 7
   alterparam reset_on = 0
+  alterparam integrate_on = 1
   alterparam banks_on = 1
   alterparam vint_rise = 0
   let const.expect = 0
-  set loops = ( 1 2 3 4 5 )
-  if $state = 0
-    alterparam reset_on = 1
-    set loops = ( 1 )
+  set loops = ( 1 )
+  if ($state = 2) or ($state = 3)
+    set loops = ( 1 2 3 4 5 )
   end
-  if ($state = 2) or ($state = 4)
+  if $state < 2
+    alterparam reset_on = 1
+    alterparam integrate_on = 0
+  end
+  if $state > 5
+    alterparam integrate_on = 0
+  end
+  if ($state = 3) or ($state = 5) or ($state > 5)
     alterparam vint_rise = 0.5
     let const.expect = 0.5
   end
-  if $state > 2
+  if ($state = 1) or ($state = 4) or ($state = 5) or ($state = 7)
     alterparam banks_on = 0
-    set loops = ( 1 )
   end
 
   * check the operating point

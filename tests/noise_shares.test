@@ -21,10 +21,15 @@ proc figure {output name} {
     return $value
 }
 
-test known-answer {1e-8 V2 of window noise and 100 uV of reset noise give 141.4 uV and 76.99 dB} -body {
+test known-answer {1e-8 V2 of window noise, 100 uV of reset and 50 uV of steering noise give 150 uV and 76.48 dB} -body {
     lassign [shares noise_known] code output
     list $code [figure $output noise_uv] [figure $output dr_db]
-} -result {0 141.4 76.990}
+} -result {0 150 76.478}
+
+test known-sampled-shares {the reset and steering terms keep their own shares} -body {
+    lassign [shares noise_known] code output
+    list [figure $output share_reset_uv] [figure $output share_steering_uv]
+} -result {100 50}
 
 test known-shares {each contribution lands in its own share, device totals are not counted twice} -body {
     lassign [shares noise_known] code output
@@ -43,6 +48,10 @@ test unbalanced {contributions that do not add up to the total fail} -body {
 
 test no-reset-figure {a log without the reset kT/C figure fails} -body {
     lindex [shares noise_no_reset] 0
+} -result 1
+
+test no-steering-figure {a log without the steering kT/C figure fails} -body {
+    lindex [shares noise_no_steering] 0
 } -result 1
 
 test negative-contribution {a switch whose noise reads negative fails} -body {
