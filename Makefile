@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/mitlux.toml
 
-.PHONY: all sequencer channel pwm test tests signoff clean
+.PHONY: all sequencer channel pwm crossings test tests signoff clean
 
 all: sequencer
 
@@ -23,6 +23,10 @@ pwm: sequencer
 	@for corner in tt_3v3_27c ss_3v0_m40c ff_3v6_125c; do \
 		$(SIGNOFF) sim $(CONFIG) pwm_phase --corner $$corner --out build/signoff/pwm_$$corner || exit 1; \
 	done
+
+# each block's shortest bench once at the crossings, outside CI
+crossings: sequencer
+	tclsh crossings/run.tcl
 
 # project tests, then the whole sign-off run on every configuration
 test: tests signoff
