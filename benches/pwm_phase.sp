@@ -1,47 +1,84 @@
-* Mitlux PWM light, pulse inside the window against a pulse that ends at the sample edge
+* Mitlux PWM light at four phases in the window
 
 .include benches/channel_fixture.spice
 
-* 1.25 uA for 12.8 us, the average of 125 nA at 10 percent duty over 128 us
-* The first pulse sits in the middle of the first window (14.5 to 142.5 us),
-* the second ends exactly at the second sample edge (275.5 us).
-ilit pd_lit 0 pwl(0 0 72.1u 0 72.15u {1.25u + 0} 84.9u {1.25u + 0} 84.95u 0
-+ 262.65u 0 262.7u {1.25u + 0} 275.45u {1.25u + 0} 275.5u 0)
+* PWM light, 1.25 uA for 12.8 us (10 percent of 128 us), 10 ns edges centred on the pulse ends
+* The 138 us frame is not a multiple of the 128 us period, so the phase of the light is set afresh in every frame.
+* frame 0: middle of the window (15.5 to 143.5 us)
+* frame 1: ending at the close (281.5 us)
+* frame 2: one period apart across both edges (291.5 and 419.5 us), 6.4 us inside at each
+* frame 3: starting at the open (429.5 us)
+ilit pd_lit 0 pwl(0 0
++ 73.095u 0 73.105u {1.25u + 0} 85.895u {1.25u + 0} 85.905u 0
++ 268.695u 0 268.705u {1.25u + 0} 281.495u {1.25u + 0} 281.505u 0
++ 285.095u 0 285.105u {1.25u + 0} 297.895u {1.25u + 0} 297.905u 0
++ 413.095u 0 413.105u {1.25u + 0} 425.895u {1.25u + 0} 425.905u 0
++ 429.495u 0 429.505u {1.25u + 0} 442.295u {1.25u + 0} 442.305u 0)
 
 .control
-save v(out_p) v(out_n) v(valid) v(track_lv)
-tran 50n 280u
+echo "Running four frames of PWM light, 566 us"
+save v(out_p) v(out_n) v(valid) v(integrate_lv)
+tran 50n 566u
 let vdiff = v(out_p) - v(out_n)
 
-* check that the second pulse ends at the sample edge
-let tsample = 1e99
-meas tran tsample when v(track_lv)=$&half_dvdd fall=2
-if (tsample gt 275.52u) or (tsample lt 275.48u)
-  echo "error: the second sample edge is not at 275.5 us"
-  quit 1
+* check every window edge against the frame
+echo "Checking the window edges"
+let k = 0
+while k < 4
+  let edge = k + 1
+  let topen = 1e99
+  let tclose = 1e99
+  meas tran topen when v(integrate_lv)=$&half_dvdd rise=$&edge td=10u
+  meas tran tclose when v(integrate_lv)=$&half_dvdd fall=$&edge td=10u
+  if (topen > 1) or (tclose > 1)
+    echo "error: window $&k not found on integrate"
+    quit 1
+  end
+  let open_error = abs(topen - (15.5e-6 + 138e-6 * k))
+  let close_error = abs(tclose - (143.5e-6 + 138e-6 * k))
+  if (open_error > 20e-9) or (close_error > 20e-9)
+    echo "error: window $&k opens at $&topen and closes at $&tclose"
+    quit 1
+  end
+  let k = k + 1
 end
 
-* read Vdiff at the valid edges of both frames
-let t1 = 1e99
-let t2 = 1e99
-meas tran t1 when v(valid)=$&half_dvdd rise=1
-meas tran t2 when v(valid)=$&half_dvdd rise=2
-if (t1 gt 1) or (t2 gt 1)
-  echo "error: valid did not rise twice"
-  quit 1
-end
-let v1 = 1e99
-let v2 = 1e99
-meas tran v1 find vdiff at=$&t1
-meas tran v2 find vdiff at=$&t2
-if (v1 gt 1e98) or (v2 gt 1e98)
-  echo "error: Vdiff not read"
-  quit 1
+* read Vdiff at the valid edge of each frame
+echo "Reading the four frames"
+let reading = vector(4)
+let k = 0
+while k < 4
+  let edge = k + 1
+  let tvalid = 1e99
+  meas tran tvalid when v(valid)=$&half_dvdd rise=$&edge
+  if tvalid > 1
+    echo "error: valid edge $&edge missing"
+    quit 1
+  end
+  if abs(tvalid - (149.5e-6 + 138e-6 * k)) > 20e-9
+    echo "error: valid edge $&edge at $&tvalid is outside frame $&k"
+    quit 1
+  end
+  let vk = 1e99
+  meas tran vk find vdiff at=$&tvalid
+  if vk > 1e98
+    echo "error: Vdiff not read in frame $&k"
+    quit 1
+  end
+  let reading[k] = vk
+  let k = k + 1
 end
 
-let phase_error = (v1 - v2) / v1 * 100
-echo "vdiff_mid_window_v = $&v1"
-echo "vdiff_at_edge_v = $&v2"
+* compare each phase with the pulse mid-window
+let mid = reading[0]
+let at_close = reading[1]
+let split = reading[2]
+let at_open = reading[3]
+let phase_error = vecmax(abs(reading - mid)) / mid * 100
+echo "vdiff_mid_window_v = $&mid"
+echo "vdiff_end_at_close_v = $&at_close"
+echo "vdiff_split_v = $&split"
+echo "vdiff_start_at_open_v = $&at_open"
 echo "phase_error_pct = $&phase_error"
 .endc
 

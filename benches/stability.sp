@@ -49,6 +49,12 @@ foreach state 0 1 2 3 4 5 6 7
     quit 1
   end
 
+  * print the integrator's input gm while it integrates dark
+  if $state = 2
+    let gm_ms = @n.xampa.xm1.nsg13_hv_nmos[gm] * 1000
+    echo "integrator_gm_ms = $&gm_ms"
+  end
+
   foreach loop $loops
     set ynode = vint
     set xnode = amp_vint
