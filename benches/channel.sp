@@ -8,11 +8,9 @@ ilit pd_lit 0 {125n + 0}
 .control
 save v(out_p) v(out_n) v(valid) v(reset_lv) v(vdda) i(vvdda) i(vdvdd)
 save v(xchannel.integrate) v(xchannel.integrateb) v(xchannel.reset) v(xchannel.resetb) v(xchannel.track) v(xchannel.trackb)
-save v(xchannel.xlsintegrate.na) v(xchannel.xlsintegrate.nb) v(integrate_lv)
-save v(xchannel.xcore.xactive.sum) v(pd_lit) v(xchannel.xhold.holdn) v(xchannel.xhold.xsiden.swin)
-save v(xchannel.outp) v(xchannel.outn) v(xchannel.xcore.vint) v(xchannel.vbn)
-save v(xchannel.xcore.xs2d.xfollow.o1) v(xchannel.xcore.xs2d.xinvert.o1)
-save v(xchannel.xcore.xactive.xamp.fb) v(xchannel.xcore.xactive.xamp.yb)
+save v(xchannel.xlsintegrate.na) v(xchannel.xlsintegrate.nb) v(integrate_lv) v(vcm) v(pd_lit)
+save v(xchannel.xcore.vint) v(xchannel.outp) v(xchannel.outn) v(xchannel.vbn)
+save v(xchannel.xhold.holdn) v(xchannel.xhold.xsiden.swin)
 tran 50n 290u
 let vdiff = v(out_p) - v(out_n)
 
@@ -45,17 +43,16 @@ end
 let idd = -(qa + qd) / 138u * 1000
 
 * find the largest gate-source voltage of the level-shifter outputs, switches and output devices
+* Only nets that the drawn core keeps under their schematic names are probed inside it.
 let vgs = vecmax(abs(v(xchannel.xlsintegrate.na)))
 let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xlsintegrate.na))))
 let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xlsintegrate.nb))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.reset) - v(xchannel.xcore.xactive.sum))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.resetb) - v(xchannel.xcore.xactive.sum))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.integrate) - v(xchannel.xcore.xactive.sum))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.reset) - v(xchannel.xcore.vint))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.resetb) - v(xchannel.xcore.vint))))
+let vgs = max(vgs, vecmax(abs(v(xchannel.integrate) - v(vcm))))
 let vgs = max(vgs, vecmax(abs(v(xchannel.integrateb) - v(pd_lit))))
 let vgs = max(vgs, vecmax(abs(v(xchannel.track) - v(xchannel.xhold.holdn))))
 let vgs = max(vgs, vecmax(abs(v(xchannel.trackb) - v(xchannel.xhold.xsiden.swin))))
-let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xcore.xs2d.xfollow.o1))))
-let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xcore.xs2d.xinvert.o1))))
 let vgs = max(vgs, vecmax(abs(v(xchannel.vbn))))
 
 * and the largest drain-source voltage of the same devices
@@ -64,13 +61,13 @@ let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.integrate))))
 let vds = max(vds, vecmax(abs(v(xchannel.integrateb))))
 let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.integrateb))))
 let vds = max(vds, vecmax(abs(v(xchannel.xlsintegrate.nb) - v(integrate_lv))))
-let vds = max(vds, vecmax(abs(v(xchannel.xcore.xactive.sum) - v(xchannel.xcore.vint))))
+let vds = max(vds, vecmax(abs(v(pd_lit) - v(xchannel.xcore.vint))))
 let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.outp))))
 let vds = max(vds, vecmax(abs(v(xchannel.outp))))
 let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.outn))))
 let vds = max(vds, vecmax(abs(v(xchannel.outn))))
-let vds = max(vds, vecmax(abs(v(xchannel.xcore.xactive.xamp.fb) - v(xchannel.xcore.vint))))
-let vds = max(vds, vecmax(abs(v(xchannel.xcore.vint) - v(xchannel.xcore.xactive.xamp.yb))))
+let vds = max(vds, vecmax(abs(v(vdda) - v(xchannel.xcore.vint))))
+let vds = max(vds, vecmax(abs(v(xchannel.xcore.vint))))
 
 echo "vdiff_fs_v = $&vfs"
 echo "max_gate_source_v = $&vgs"

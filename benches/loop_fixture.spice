@@ -57,9 +57,19 @@ xarrayr pd_dark sumr vdvcm vcm reset resetb integrate integrateb en1 en1b en2 en
 ldcr vdvcm sumr 1t
 cpddark pd_dark 0 10p
 
-* core wire loads
-cw_vint vint 0 100f
-cw_vdvcm vdvcm 0 100f
+* wire loads of the drawn core, taken from its extraction
+* The loops are opened inside the core, so its schematic blocks stand here with the
+* capacitance that signoff's extraction of build/layout/core.gds puts on each net.
+cw_suma suma 0 93f
+cw_sumr sumr 0 93f
+cw_pdlit pd_lit 0 22f
+cw_pddark pd_dark 0 22f
+cw_vint vint 0 454f
+cw_vdvcm vdvcm 0 465f
+cw_outputs vint vdvcm 277f
+cw_outp outp 0 60f
+cw_outn outn 0 38f
+cw_mid mid 0 37f
 
 * single-to-differential stage, both loops opened at the op-amp outputs
 xfollow vint outp amp_outp vbn vbp vbcn vbcp vdda 0 opamp_s2d

@@ -11,8 +11,4 @@ xreplica pd_dark vdvcm vcm reset resetb integrate integrateb en1 en1b en2 en2b e
 * single-to-differential stage
 xs2d vint vdvcm outp outn vbn vbp vbcn vbcp vdda vssa s2d
 
-* estimated wire loads, dropped once drawn
-cw_vint vint vssa 100f
-cw_vdvcm vdvcm vssa 100f
-
 .ends core

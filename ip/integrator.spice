@@ -78,8 +78,4 @@ xc3b bank3 out cap_cmim w=36.5u l=36.5u
 xc3c bank3 out cap_cmim w=36.5u l=36.5u
 xc3d bank3 out cap_cmim w=36.5u l=36.5u
 
-* estimated wire loads, dropped once drawn
-cw_sum sum vssa 50f
-cw_out out vssa 200f
-
 .ends integrator_array

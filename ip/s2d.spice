@@ -27,9 +27,4 @@ xr2b r2ab r2bc vssa rppd w=1u l=48.5u
 xr2c r2bc r2cd vssa rppd w=1u l=48.5u
 xr2d r2cd outn vssa rppd w=1u l=48.5u
 
-* estimated wire loads, dropped once drawn
-cw_mid mid vssa 50f
-cw_outp outp vssa 200f
-cw_outn outn vssa 200f
-
 .ends s2d_network
