@@ -31,7 +31,6 @@ crossings: sequencer layout
 # drawn core
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-export PYTHON_EXE
 
 layout:
 	mkdir -p build/layout
