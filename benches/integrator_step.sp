@@ -5,27 +5,37 @@
 * step the op-amp's + input by 1 mV 3 us into the window
 * A charge step on the diode would not serve, because its feedforward through Cf
 * adds a right-half-plane zero near the crossover that the loop gain does not hold.
-.param step=1m
 
 .control
 setplot const
 let pm_32p = 0
 let pm_8p = 0
+let baseline = 0
 save v(vint)
 
 * step at 32 pF, then at 8 pF
+* Each step is taken against the same run without it, because the summing
+* node's leakage ramps vint by several uV per us at 125 C.
 foreach banks 1 0
   alterparam banks_on = $banks
+  alterparam step = 0
   reset
   tran 1n 12u
+  linearize v(vint)
+  let const.baseline = v(vint)
+  alterparam step = 1m
+  reset
+  tran 1n 12u
+  linearize v(vint)
+  let response = v(vint) - const.baseline
 
   * read the step and its peak
   let before = 1e99
   let peak = 1e99
   let final = 1e99
-  meas tran before find v(vint) at=5.9u
-  meas tran peak max v(vint) from=6u to=9u
-  meas tran final find v(vint) at=11.9u
+  meas tran before find response at=5.9u
+  meas tran peak max response from=6u to=9u
+  meas tran final find response at=11.9u
   if (before > 1e98) or (peak > 1e98) or (final > 1e98)
     echo "error: step not read at banks_on = $banks"
     quit 1
