@@ -10,10 +10,10 @@
 .param vi1=0 ii1=0 vi2=0 ii2=0 vi3=0 ii3=0 vi4=0 ii4=0 vi5=0 ii5=0
 
 * allow the operating point more iterations
-* At ss and -40 C Newton's method needs over 100 steps here, and once gmin and source
-* stepping fail ngspice falls back to a transient operating point, in which the
-* 1 TH inductors carry no current and vint lands anywhere.
-.option itl1=1000
+* At ss and -40 C Newton's method needs up to a few thousand steps here, and once
+* gmin and source stepping fail ngspice falls back to a transient operating point,
+* in which the 1 TH inductors carry no current and vint lands anywhere.
+.option itl1=5000
 
 * supply and bias
 vvdda vdda 0 {vdd}
