@@ -9,11 +9,13 @@
 .param reset_on=0 integrate_on=1 banks_on=1 vint_rise=0 light_ac=0
 .param vi1=0 ii1=0 vi2=0 ii2=0 vi3=0 ii3=0 vi4=0 ii4=0 vi5=0 ii5=0
 
-* allow the operating point more iterations
-* At ss and -40 C Newton's method needs up to a few thousand steps here, and once
+* help the operating point converge
+* At ss and -40 C Newton's method fails here within the default 100 steps, and once
 * gmin and source stepping fail ngspice falls back to a transient operating point,
-* in which the 1 TH inductors carry no current and vint lands anywhere.
-.option itl1=5000
+* in which the 1 TH inductors carry no current and vint lands anywhere. More steps
+* and a 1 TOhm shunt on every node make it converge directly. The shunt is 200 times
+* the impedance of 32 pF at 1 Hz, so it moves no figure of these benches.
+.option itl1=5000 rshunt=1e12
 
 * supply and bias
 vvdda vdda 0 {vdd}

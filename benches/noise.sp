@@ -22,6 +22,7 @@ alterparam light_ac = 1
 reset
 
 * check the operating point
+let offset_mv = 1e99
 op
 let offset_mv = (v(vint) - v(vcm)) * 1000
 echo "vint_offset_mv = $&offset_mv"

@@ -41,6 +41,7 @@ foreach state 0 1 2 3 4 5 6 7
 
   * check the operating point
   reset
+  let offset_mv = 1e99
   op
   let offset_mv = (v(vint) - v(vcm) - const.expect) * 1000
   echo "state $state vint_offset_mv = $&offset_mv"
