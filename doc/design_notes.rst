@@ -24,6 +24,9 @@ Nulling resistor below 1/gm
 ota_n mirror cascode at ff and 125 C
    After the mirror current fell to 7.5 uA the mirror-side cascode was 7 mV out of saturation. The vbcn diode was weakened (4/8 um) and the mirror devices narrowed from 20 to 16 um, which leaves 72 mV of margin.
 
+Input gm for the parked diode
+   Light that is still on when the window closes leaves Cd (1/gm + Ron) of its current on the parked diode, where gm is the integrator's input gm and Ron the steering switch. For a 12.8 us pulse of 1.25 uA that must stay under 0.2%, so 1/gm + Ron may be at most about 2.5 kOhm. The first ota_n pair (200/2 um at 15 uA each) was put at 0.3 mS in the review of the plan, and a hand run of the same pair at 30 uA still gave only 0.42 to 0.44 mS at 125 C. The pair is now 200/1 um at 30 uA each (tail 60 uA, folding sources 37.5 uA), which gives 0.54 mS at ff and 125 C, 0.66 mS at tt and 0.76 mS at ss and -40 C (signoff sim of the stability bench, schematic). The steering switch is 16 um wide in each polarity, 260 to 390 Ohm at the locked corners, because an 8 um switch reached 1.2 kOhm at ss and 125 C. The supply current rose from 0.383 to 0.474 mA at tt (signoff sim of the channel bench, schematic), because the P hold buffer uses the same ota_n.
+
 Level shifter
 -------------
 
@@ -45,11 +48,35 @@ Hold-node leakage
 Wire loads counted twice
    The hold inputs and the track lines already carry their estimated wire loads in the single-to-differential stage and the channel, so the copies in the hold block were dropped.
 
+Layout of the core
+------------------
+
+Dummies on signal nets
+   The first op-amp cells had dummy fingers at the row ends tied to the nets beside them. Magic then counted about 76 um2 of dummy junction on each folding node and 73 um2 on the tail node of ota_n, which the schematic does not have. Every dummy is now tied to vdda or vssa, and the input pair of ota_n is a common-centroid row whose ends are real fingers.
+
+Estimated wire loads in LVS
+   LVS refuses the ideal capacitors that stood for the wire loads of the drawn blocks. They were dropped from core, integrator and s2d, whose layout now carries the real loads. The loop benches, which open loops inside the core, add the extracted loads by hand instead (signoff run of signoff/core.toml, pex).
+
+Loads on the integrator outputs
+   The extracted core puts 731 fF on vint and 742 fF on vdvcm against the 100 fF first estimated (300 fF with the array's own), and 277 fF of that is coupling between the two outputs along the array's parallel bottom-plate tracks. It is common to both integrators and lowers the integrator's crossover. The summing nodes carry 93 fF each, and 3.1 fF of that to the switch lines together.
+
+Core area
+   The core is 431 by 476 um against the 450 by 350 um of the plan. The two rows of op-amps are 73 um tall each and do not fit with the 17-line control and bias bus in the 60 um that the capacitor array leaves.
+
 Benches and sequencer
 ---------------------
 
 No operating point with a 10 GOhm DC path
    With 10 GOhm from vint to each summing node, ngspice found no operating point once both integrators were present. Gmin and source stepping failed, and ngspice silently took a transient operating point with vint 478 mV above vcm at -40 C. With 10 MOhm the same happened in the 8 pF state, 1.7 V off. Both figures come from signoff sim of the stability bench at tt, on the schematic. The 10 mV guard of the bench caught it. Hot, the junction leakage of the summing node (about 80 pA at ff and 125 C) times 10 GOhm would also have moved vint by most of a volt. The DC path is now 1 MOhm, with a nodeset on the summing nodes and outputs, and the guard passes at every corner.
+
+No operating point at ss and -40 C with the inductor path
+   With the 1 TH inductors as the summing nodes' DC path, Newton's method did not converge at ss and -40 C within ngspice's default 100 iterations, gmin and source stepping failed, and ngspice fell back to a transient operating point. The inductors carry no current in that ramp, so vint landed 436 mV off in the integrating state, and the 10 mV guard stopped the stability bench. The loop fixture first allowed 1000 iterations (itl1), which served at the three locked corners with vint within 0.011 mV of its expected value (signoff sim of the stability bench, schematic). In the crossings run, ss at -40 C with the passives at bcs still fell back in the 8 pF integrating state, 1.44 V off, and once the extracted wire loads were added to the fixture the locked ss corner at -40 C failed even the transient operating point (signoff run of signoff/mitlux.toml). More iterations alone (up to 20000) still needed the fallback. The fixture now allows 5000 iterations and puts ngspice's 1 TOhm shunt (rshunt) on every node, and the operating point then converges directly in all eight states at ss and -40 C (signoff sim of the stability bench, schematic).
+
+Phase margin cross-check by a charge step
+   The first transient cross-check of the integrating margin put 0.1 pC on the diode. vint first dipped 7 mV through Cf and then overshot by 11.7%, which a second-order loop would read as 56 degrees against the 70 to 73 degrees of the loop gain. The overshoot came from the feedforward through Cf, a right-half-plane zero at gm/Cf (about 3.3 MHz at 32 pF) below the 9 MHz crossover, which is part of the closed-loop response but not of the loop gain. The bench ``integrator_step`` now steps the op-amp's + input by 1 mV, which has no such path, and reads 3.0% overshoot at 32 pF, equivalent to 67.4 degrees, and none at 8 pF (crossings run at tt, schematic).
+
+Leakage read as overshoot
+   In the crossings run at ss and 125 C the step cross-check read 62 degrees at 32 pF and 60 degrees at 8 pF, against 77 degrees and more from the loop gain. The summing node's leakage ramps vint by several microvolts per microsecond at 125 C, so the reading 6 us after the step lay below the peak. The bench now subtracts the same run without the step, and reads 1.2% overshoot (70.4 degrees) at 32 pF and none at 8 pF there.
 
 Single co-simulation run
    d_cosim with Icarus runs once per ngspice session. A deck with both a .tran line and a run command simulated twice and lost every port on the second pass. The whole-channel benches run exactly one transient from their control block.
@@ -62,6 +89,87 @@ Noise analysis with no input
 
 Control-language traps
    In an ngspice if, a ``|`` is read as an output redirect, so conditions use ``or``, and comparisons inside a let use ``gt`` and ``lt``. String comparison in if does not work, so the stability bench numbers its states and loops. A variable inside a vector name is written ``const.$figure``, because ``const.{$figure}`` is not expanded in an expression.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI. The level shifter and integrator benches and the stability bench simulate schematic blocks (the stability bench with the wire loads of the extracted core), and the channel and settling benches simulate the extracted core. Every figure below comes from that run (``build/crossings``), except the three step cross-checks and the stability case at ss, -40 C and bcs, which were run again by hand with ``signoff sim crossings/crossings.toml`` after the fixes in the entries above. The rows that the specification gives at typical alone (full_scale_typical, supply_current, dynamic_range) are not judged at a crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 44 18
+
+   * - Case
+     - Bench
+     - Figure
+     - Outcome
+   * - Level shifter, ss, -40 C, vdda 3.6 V, dvdd 1.08 V
+     - level_shifter
+     - Both outputs toggle at 1 MHz into 1 pF, rise 5.58 ns, fall 4.18 ns, skew 1.40 ns
+     - Works
+   * - Level shifter, sf, -40 C, vdda 3.6 V, dvdd 1.08 V
+     - level_shifter
+     - Both outputs toggle, rise 4.26 ns, fall 3.79 ns, skew 0.47 ns
+     - Works
+   * - Integrating margin by step, tt, 27 C
+     - integrator_step
+     - 3.0% overshoot at 32 pF (67.4 degrees equivalent), none at 8 pF. The loop gain gives 70.5 to 73.5 degrees at tt.
+     - Agrees within the second-order estimate
+   * - Integrating margin by step, ss, 125 C
+     - integrator_step
+     - 1.2% overshoot at 32 pF (70.4 degrees), none at 8 pF, against 77.2 degrees from the loop gain
+     - Agrees. The first run read leakage drift as overshoot, see above.
+   * - Integrating margin by step, ff, -40 C
+     - integrator_step
+     - 4.6% overshoot at 32 pF (65.2 degrees), none at 8 pF, against 66.2 degrees from the loop gain
+     - Agrees
+   * - Integrator alone, ff, 8 pF, zero light, 27 C and 125 C
+     - integrator_leak
+     - vint drifts -0.08 mV at 27 C and -8.82 mV at 125 C over the 128 us window, about 550 pA out of the summing node hot
+     - Recorded, see below
+   * - Stability with the parked states, ss, 3.0 V, 125 C
+     - stability
+     - Integrator 77.2, follower 91.3, inverter 82.9, buffers 72.1 degrees, input gm 0.52 mS
+     - Met
+   * - Stability, ff, 3.0 V, 125 C
+     - stability
+     - 74.1, 80.5, 76.0 and 70.0 degrees, gm 0.54 mS
+     - Met
+   * - Stability with the parked states, ff, 3.6 V, -40 C
+     - stability
+     - 66.2, 92.9, 80.8 and 68.3 degrees, gm 0.80 mS
+     - Met
+   * - Stability, tt, passives at wcs
+     - stability
+     - 72.0, 100.9, 86.8 and 71.1 degrees
+     - Met
+   * - Stability, tt, passives at bcs
+     - stability
+     - 71.1, 86.6, 78.4 and 69.4 degrees
+     - Met
+   * - Stability, ss, -40 C, passives at bcs
+     - stability
+     - First run stopped at the operating-point guard. After the fix, 75.0, 91.3, 80.4 and 68.7 degrees
+     - Mended, then met
+   * - Stability, ff, 125 C, passives at wcs
+     - stability
+     - 71.7, 93.0, 83.5 and 71.8 degrees
+     - Met
+   * - Settling at the seven process, supply and passive crossings above
+     - settling
+     - Worst held-output error 2 us after the sample edge 0.009 mV (ff, 125 C, wcs), the others 0.0004 to 0.0078 mV
+     - Met
+   * - Full scale at the same seven crossings
+     - channel
+     - 0.906 V (ss at 125 C, tt with wcs, ff at 125 C with wcs) to 1.107 V (ff at 3.0 V and at -40 C, tt with bcs, ss at -40 C with bcs), supply current 0.472 to 0.476 mA
+     - Met
+   * - Gate stress at ff, 3.6 V, -40 C
+     - channel
+     - max_gate_source_v 3.93 V, max_drain_source_v 3.66 V, from the level-shifter drivers
+     - Recorded for the datasheet (DR-6)
+
+Summing-node leakage at ff and 125 C
+   The integrator-alone case shows about 550 pA leaving each summing node at 8 pF, seven times the 80 pA that the first transistor run measured. At 8 pF three deselected bank switches, the parking switch and the reset switch are off with vdda on their PMOS gates, 36 um of PMOS on the node, and their leakage is partly gate-induced. The drift is common to both integrators, so it cancels in Vdiff to the matching of the two summing nodes, and no row misses it. It is 1.8% of the 0.5 V swing at 8 pF and 128 us, so the datasheet must state it as the hot limit of the longest window at the smallest capacitor.
 
 Findings for the plan
 ---------------------

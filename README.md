@@ -1,13 +1,13 @@
 # Mitlux
 
-Mitlux is a photocurrent-to-voltage channel for the RGB ambient-light sensor of an automotive lighting controller, on the IHP SG13G2 process. The lit photodiode and a covered twin sit on the summing nodes of two identical capacitive transimpedance integrators, both held at Vcm, so both diodes see the same reverse bias at every temperature. The replica integrator collects only dark current, and its output becomes the common mode of a single-to-differential stage, so the dark ramp is common to both halves of Vdiff and drops out in the analog path up to 125 C. A two-sided sample-and-hold keeps the result for the ADC while the next window integrates.
+Mitlux is a photocurrent-to-voltage channel for the RGB ambient-light sensor of an automotive lighting controller, on the IHP SG13G2 process. The lit photodiode and a covered twin sit on the summing nodes of two identical capacitive transimpedance integrators, both held at Vcm, so both diodes see the same reverse bias at every temperature. The replica integrator collects only dark current, and its output becomes the common mode of a single-to-differential stage, so the dark ramp is common to both halves of Vdiff and drops out in the analog path up to 125 C. Outside the window a steering swap parks each diode on Vcm and puts a parking capacitor on its summing node, so the integrators stand still while the single-to-differential stage and the hold settle, and a pulse of PWM light counts the same wherever it falls in the window. A two-sided sample-and-hold keeps the result for the ADC while the next window integrates.
 
 A 128 us window on 32 pF turns 125 nA into 0.5 V at the integrator and 1.0 V of Vdiff. The window (16 to 128 us) and the feedback capacitor (8 to 32 pF) are set by pins, so full scale runs from 31 nA to 1 uA.
 
 ```
                 +---------------------+   vint    +-------------+  outp
  pd_lit o-------| active integrator   |---------->| follower    |---+------>[ hold P ]---o out_p
- lit diode      | ota_n, + input vcm  |           +-------------+   |
+ lit diode      | steer, ota_n, + vcm |           +-------------+   |
                 +---------------------+                            R1
                                                                     |
                 +---------------------+   vdvcm   +-------------+   | mid
@@ -18,40 +18,55 @@ A 128 us window on 32 pF turns 125 nA into 0.5 V at the integrator and 1.0 V of 
                                                          +----------+------>[ hold N ]---o out_n
 
  ibias ------> bias ------> vbn, vbp, vbcn, vbcp to every op-amp
- vcm --------> + inputs of both integrators, park side of the capacitor banks
+ vcm --------> + inputs of both integrators, park side of the banks and of the steering swaps
  vdda, vssa -> every analog block
- clk, rst_n, tint_sel, cap_sel --> sequencer (dvdd) --> five level shifters (vdda)
-     reset -> both integrators   en[3:1] -> capacitor banks   track -> holds   valid -> ADC
+ clk, rst_n, tint_sel, cap_sel --> sequencer (dvdd) --> six level shifters (vdda)
+     reset, integrate -> both integrators   en[3:1] -> capacitor banks   track -> holds   valid -> ADC
 ```
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/mitlux.toml` on the schematic netlists (no block is drawn yet), with the whole channel on transistors and the sequencer RTL in co-simulation. Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. The dark rows belong to the extracted core once it is drawn, and run on the schematic core until then.
+Every figure below comes from `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone. Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling and droop benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Full-scale Vdiff, typical | 0.97 to 1.03 V | 0.994 V | tt | schematic |
-| Full-scale Vdiff, every corner | 0.87 to 1.15 V | 0.903 V (1.104 V at ff) | ss | schematic |
-| Dark rejection, 0 to 5 nA | at most 1 mV | 0.015 mV | tt | schematic |
-| Dark rejection, 8 mismatch samples | at most 1 mV | 0.022 mV | tt, sample 1 | schematic |
-| Integral nonlinearity, 2 to 100% | at most 0.2% of full scale | 0.014% | ss | schematic |
-| Dynamic range at zero light | at least 74 dB | 80.4 dB | tt | schematic, estimate from .noise plus kT/C |
-| Settling 2 us after the sample edge | at most 0.5 mV | 0.009 mV | ff, 125 C | schematic |
-| Hold droop over 100 us | at most 2 mV | 0.079 mV | ff, 125 C | schematic |
-| Phase margin, integrator | at least 60 deg | 73.2 deg | ff, -40 C | schematic |
-| Phase margin, follower | at least 60 deg | 79.5 deg | ff, 125 C | schematic |
-| Phase margin, inverter | at least 60 deg | 74.9 deg | ff, 125 C | schematic |
-| Phase margin, hold buffers | at least 60 deg | 77.0 deg | ff, -40 C | schematic |
-| Supply current | at most 0.6 mA | 0.383 mA | tt | schematic |
+| Full-scale Vdiff, typical | 0.97 to 1.03 V | 0.996 V | tt | extracted core |
+| Full-scale Vdiff, every corner | 0.87 to 1.15 V | 0.906 V (1.106 V at ff) | ss | extracted core |
+| Dark rejection, 0 to 5 nA | at most 1 mV | 0.010 mV | ss | extracted core |
+| Dark rejection, 8 mismatch samples | at most 1 mV | 0.011 mV | tt, sample 8 | extracted core |
+| Integral nonlinearity, 2 to 100% | at most 0.2% of full scale | 0.0064% | ss | extracted core |
+| Dynamic range at zero light | at least 74 dB | 80.2 dB | tt | schematic with extracted wire loads, estimate from .noise plus kT/C |
+| Settling 2 us after the sample edge | at most 0.5 mV | 0.0125 mV | ff, 125 C | extracted core |
+| Hold droop over 100 us | at most 2 mV | 0.089 mV | ff, 125 C | extracted core |
+| Phase margin, integrator | at least 60 deg | 66.2 deg | ff, -40 C | schematic with extracted wire loads |
+| Phase margin, follower | at least 60 deg | 80.6 deg | ff, 125 C | schematic with extracted wire loads |
+| Phase margin, inverter | at least 60 deg | 76.0 deg | ff, 125 C | schematic with extracted wire loads |
+| Phase margin, hold buffers | at least 60 deg | 68.3 deg | ff, -40 C | schematic with extracted wire loads |
+| Supply current | at most 0.6 mA | 0.474 mA | tt | extracted core |
 | Model against the extracted core | at most 1% | not built | | |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | not built | | |
 | Sequencer flow | no violation, no negative slack | not built | | |
-| Dynamic range, stretch | at least 80 dB | 80.4 dB | tt | schematic |
-| Dark rejection 0 to 20 nA at 125 C, stretch | at most 2 mV | 0.096 mV | ss, 125 C | schematic |
+| Dynamic range, stretch | at least 80 dB | 80.2 dB | tt | as the dynamic range row |
+| Dark rejection 0 to 20 nA at 125 C, stretch | at most 2 mV | 0.026 mV | ff, 125 C | extracted core |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds the reset kT/C of both integrators. The parts that are not built yet stand in `signoff/pending`, together with the open cases of the design review.
+The project's own configuration adds these rows, at every corner unless stated:
 
-A PWM-driven LED still reads differently with its phase, because the single-to-differential stage and the hold lag vint by about 0.6 us. A 12.8 us pulse of 1.25 uA in the middle of the window gives 0.998 V at tt, and the same pulse ending at the sample edge gives 0.951 V, 4.7% low (4.3% at ff, 5.5% at ss). These figures come from `make pwm`, which runs the bench `pwm_phase` on the schematic at the three corners. No row covers pulsed light yet.
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Pulsed light, a 12.8 us PWM pulse against the same pulse mid-window | at most 0.2% | 0.121% | ff | extracted core |
+| Over-range recovery, two full-scale readings after one at four times full scale | at most 0.5 mV | 0.013 mV | ff | extracted core |
+| Offset, zero-light Vdiff, 8 mismatch samples at tt | at most 20 mV | 9.84 mV | tt, sample 5 | extracted core |
+| Dark rejection of the core alone (signoff/core.toml) | at most 1 mV | 0.004 mV | ff | extracted core |
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds the reset and steering kT/C of both integrators. The parts that are not built yet stand in `signoff/pending`.
+
+PWM light reads the same wherever its pulse falls in the window, because the window closes four cycles before the sample edge and the held value is taken from integrators that stand still. The bench `pwm_phase` reads a 12.8 us pulse of 1.25 uA mid-window, ending at the window's close, split across both edges and starting at the open. The pulse that ends at the close reads lowest, because the light still on leaves its input error on the parked diode.
+
+## Layout
+
+![Drawn core](doc/core_layout.png)
+
+The core, both integrators and the single-to-differential stage, is drawn by the Magic Tcl scripts in `layout/` from the kit's device generators, and measures 431 by 476 um. The 40 capacitor units of the two integrators (four banks and a parking capacitor each, 2 pF a unit) sit in an 8 by 5 array in which every bank and parking capacitor is centred on the array's centre, inside a ring of 30 dummy units. The two integrators' switches and op-amps below the array are mirrored about the core's axis, and so are the follower and the inverter at the bottom, with R1 and R2 interleaved between them. `signoff/core.toml` holds the drawn core to the kit's DRC, to LVS against its schematic, and to the row `core_dark` on its extraction, and `signoff/mitlux.toml` simulates the extracted core in every whole-channel bench. The picture is written by `layout/plot.py` from `build/layout/core.gds`.
 
 ## Ports
 
@@ -69,7 +84,7 @@ A PWM-driven LED still reads differently with its phase, because the single-to-d
 | out_p, out_n | output | 0.9 to 2.4 V | Held outputs into 5 pF each |
 | valid | output | dvdd | High while out_p and out_n hold a settled result |
 
-The first frame starts on the third rising clock edge after rst_n rises. A frame is T + 5 cycles: 4 cycles of reset, the window of T cycles with track in its last 8, and one gap cycle. valid rises two cycles after the sample edge and falls when the next track rises.
+The first frame starts on the third rising clock edge after rst_n rises. A frame is T + 10 cycles: 4 cycles of reset, 1 settle cycle, the window of T cycles in which integrate is high, 4 stop cycles with both diodes parked, the sample edge (track falls) and one gap cycle. track rises 8 cycles before the window closes. valid rises two cycles after the sample edge and falls when the next track rises.
 
 ## Files
 
@@ -77,18 +92,26 @@ The first frame starts on the third rising clock edge after rst_n rises. A frame
 |---|---|
 | ip/ | One SPICE subcircuit a block: bias, ota_n, ota_p, opamp_s2d, integrator, s2d, sample_hold, level_shifter, core and channel |
 | rtl/ | The sequencer in SystemVerilog |
-| benches/ | ngspice benches, one for each bench of the sign-off configuration, and their fixtures |
-| signoff/ | The sign-off configuration, the locked rows it includes, and the list of open items |
+| layout/ | Magic Tcl scripts that draw the core, and the script that plots it |
+| benches/ | ngspice benches, one for each bench of the sign-off configurations, and their fixtures |
+| signoff/ | The sign-off configurations of the channel (kind models) and of the drawn core (kind analog), the locked rows, and the list of open items |
+| crossings/ | The configuration and script of the crossings run, which is not part of CI |
 | tests/ | Tests of the project's own measurement script and bench guard, their cases, and the planted faults |
 | doc/ | Design review and design notes |
 
 ## Tools
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Tcl 8.6 and GNU Make. The sign-off command `signoff` is a tool the project needs: it runs the benches at every corner and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen, KLayout with its Python module (found through `$PYTHON_EXE`), Tcl 8.6 and GNU Make. The sign-off command `signoff` is a tool the project needs: it runs the benches at every corner and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
-Run the channel bench at the typical corner and print its figures:
+Draw the core into `build/layout/core.gds`:
+
+```
+make layout
+```
+
+Run the channel bench at the typical corner, with the extracted core, and print its figures:
 
 ```
 make channel
@@ -98,4 +121,10 @@ Run the project's tests and then the whole sign-off on every configuration in `s
 
 ```
 make test
+```
+
+Run each block's shortest bench once at the crossings of the corners (about an hour on 8 cores, not part of CI). The summary goes to `build/crossings/summary.txt`:
+
+```
+make crossings
 ```
