@@ -67,13 +67,13 @@ Benches and sequencer
 ---------------------
 
 No operating point with a 10 GOhm DC path
-   With 10 GOhm from vint to each summing node, ngspice found no operating point once both integrators were present. Gmin and source stepping failed, and ngspice silently took a transient operating point with vint 478 mV above vcm at -40 C. With 10 MOhm the same happened in the 8 pF state, 1.7 V off. Both figures come from signoff sim of the stability bench at tt, on the schematic. The 10 mV guard of the bench caught it. Hot, the junction leakage of the summing node (about 80 pA at ff and 125 C) times 10 GOhm would also have moved vint by most of a volt. The DC path is now 1 MOhm, with a nodeset on the summing nodes and outputs, and the guard passes at every corner.
+   With 10 GOhm from vint to each summing node, ngspice found no operating point once both integrators were present. Gmin and source stepping failed, and ngspice silently took a transient operating point with vint 478 mV above vcm at -40 C. With 10 MOhm the same happened in the 8 pF state, 1.7 V off. Both figures come from signoff sim of the stability bench at tt, on the schematic. The 10 mV guard of the bench caught it. Hot, the junction leakage of the summing node (about 80 pA at ff and 125 C) times 10 GOhm would also have moved vint by most of a volt. The DC path became 1 MOhm, with a nodeset on the summing nodes and outputs, and was later replaced by a 1 TH inductor (DR-15), for which the next entry applies.
 
 No operating point at ss and -40 C with the inductor path
-   With the 1 TH inductors as the summing nodes' DC path, Newton's method did not converge at ss and -40 C within ngspice's default 100 iterations, gmin and source stepping failed, and ngspice fell back to a transient operating point. The inductors carry no current in that ramp, so vint landed 436 mV off in the integrating state, and the 10 mV guard stopped the stability bench. The loop fixture first allowed 1000 iterations (itl1), which served at the three locked corners with vint within 0.011 mV of its expected value (signoff sim of the stability bench, schematic). In the crossings run, ss at -40 C with the passives at bcs still fell back in the 8 pF integrating state, 1.44 V off, and once the extracted wire loads were added to the fixture the locked ss corner at -40 C failed even the transient operating point (signoff run of signoff/mitlux.toml). More iterations alone (up to 20000) still needed the fallback. The fixture now allows 5000 iterations and puts ngspice's 1 TOhm shunt (rshunt) on every node, and the operating point then converges directly in all eight states at ss and -40 C (signoff sim of the stability bench, schematic).
+   With the 1 TH inductors as the summing nodes' DC path, Newton's method did not converge at ss and -40 C within ngspice's default 100 iterations, gmin and source stepping failed, and ngspice fell back to a transient operating point. The inductors carry no current in that ramp, so vint landed 436 mV off in the integrating state, and the 10 mV guard stopped the stability bench. The loop fixture first allowed 1000 iterations (itl1), which served at the three locked corners with vint within 0.011 mV of its expected value (signoff sim of the stability bench, schematic). In the crossings run, ss at -40 C with the passives at bcs still fell back in the 8 pF integrating state, 1.44 V off, and once the extracted wire loads were added to the fixture the locked ss corner at -40 C failed even the transient operating point (signoff run of signoff/mitlux.toml). More iterations alone (up to 20000) still needed the fallback in some states. The fixture now allows 5000 iterations and puts ngspice's 1 TOhm shunt (rshunt) on every node, and the operating point then converges directly in all eight states at ss and -40 C (signoff sim of the stability bench, schematic).
 
 Phase margin cross-check by a charge step
-   The first transient cross-check of the integrating margin put 0.1 pC on the diode. vint first dipped 7 mV through Cf and then overshot by 11.7%, which a second-order loop would read as 56 degrees against the 70 to 73 degrees of the loop gain. The overshoot came from the feedforward through Cf, a right-half-plane zero at gm/Cf (about 3.3 MHz at 32 pF) below the 9 MHz crossover, which is part of the closed-loop response but not of the loop gain. The bench ``integrator_step`` now steps the op-amp's + input by 1 mV, which has no such path, and reads 3.0% overshoot at 32 pF, equivalent to 67.4 degrees, and none at 8 pF (crossings run at tt, schematic).
+   The first transient cross-check of the integrating margin put 0.1 pC on the diode. vint first dipped 7 mV through Cf and then overshot by 11.7%, which a second-order loop would read as 56 degrees against the 70 to 73 degrees of the loop gain. The overshoot came from the feedforward through Cf, a right-half-plane zero at gm/Cf (about 3.3 MHz at 32 pF) below the 9 MHz crossover, which is part of the closed-loop response but not of the loop gain. The bench ``integrator_step`` now steps the op-amp's + input by 1 mV, which has no such path, and reads 3.0% overshoot at 32 pF, equivalent to 67.4 degrees, and none at 8 pF (signoff sim of the crossings configuration at tt, schematic).
 
 Leakage read as overshoot
    In the crossings run at ss and 125 C the step cross-check read 62 degrees at 32 pF and 60 degrees at 8 pF, against 77 degrees and more from the loop gain. The summing node's leakage ramps vint by several microvolts per microsecond at 125 C, so the reading 6 us after the step lay below the peak. The bench now subtracts the same run without the step, and reads 1.2% overshoot (70.4 degrees) at 32 pF and none at 8 pF there.
