@@ -78,6 +78,9 @@ Phase margin cross-check by a charge step
 Leakage read as overshoot
    In the crossings run at ss and 125 C the step cross-check read 62 degrees at 32 pF and 60 degrees at 8 pF, against 77 degrees and more from the loop gain. The summing node's leakage ramps vint by several microvolts per microsecond at 125 C, so the reading 6 us after the step lay below the peak. The bench now subtracts the same run without the step, and reads 1.2% overshoot (70.4 degrees) at 32 pF and none at 8 pF there.
 
+Run time with the extracted core
+   Magic extracts every finger of the drawn core as a device of its own, 440 MOS in place of about 80, so each whole-channel bench runs about four times longer than on the schematic (5.8 against 1.5 minutes for the channel bench at tt). In a clean-clone CI run the linearity bench at ss passed signoff's 30-minute limit and gave no value, so the bench now has 60 minutes. That CI run took 54 minutes on 8 cores, against the 30 minutes that CI aims at. Magic's merging of parallel devices writes M copies, which share one mismatch draw in ngspice and would overstate the mismatch rows, and the KLU solver made the channel bench only 8% faster, so neither is used.
+
 Single co-simulation run
    d_cosim with Icarus runs once per ngspice session. A deck with both a .tran line and a run command simulated twice and lost every port on the second pass. The whole-channel benches run exactly one transient from their control block.
 
