@@ -79,7 +79,7 @@ Leakage read as overshoot
    In the crossings run at ss and 125 C the step cross-check read 62 degrees at 32 pF and 60 degrees at 8 pF, against 77 degrees and more from the loop gain. The summing node's leakage ramps vint by several microvolts per microsecond at 125 C, so the reading 6 us after the step lay below the peak. The bench now subtracts the same run without the step, and reads 1.2% overshoot (70.4 degrees) at 32 pF and none at 8 pF there.
 
 Run time with the extracted core
-   Magic extracts every finger of the drawn core as a device of its own, 440 MOS in place of about 80, so each whole-channel bench runs about four times longer than on the schematic (5.8 against 1.5 minutes for the channel bench at tt). In a clean-clone CI run the linearity bench at ss passed signoff's 30-minute limit and gave no value, so the bench now has 60 minutes. That CI run took 54 minutes on 8 cores, against the 30 minutes that CI aims at. Magic's merging of parallel devices writes M copies, which share one mismatch draw in ngspice and would overstate the mismatch rows, and the KLU solver made the channel bench only 8% faster, so neither is used.
+   Magic extracts every finger of the drawn core as a device of its own, 440 MOS in place of about 80, so each whole-channel bench ran about four times longer than on the schematic (5.8 against 1.5 minutes for the channel bench at tt). In a clean-clone CI run the linearity bench at ss passed signoff's 30-minute limit and gave no value, so the bench got 60 minutes, and CI took 54 minutes on 8 cores. Magic's own merging of parallel devices writes M copies, which share one mismatch draw in ngspice and would overstate the mismatch rows, and the KLU solver made the channel bench only 8% faster, so neither is used. Instead ``make extract`` takes Magic's netlist from ``signoff extract`` and ``layout/merge_fingers.tcl`` writes each group of fingers with the same four nets and length as one device with ng set to the finger count, the summed width and the summed junctions, which is how the schematic gives them, and drops the 40 shorted dummies. The kit's mismatch scales with the whole w times l of a device, so a merged device draws the spread of its fingers together. Every capacitor of the extraction is kept. signoff/mitlux.toml names the merged netlist as the core's extraction, and signoff matches it against the schematic. signoff sim of the settling bench at tt and 125 C gave the same figures on both netlists (0.006 mV, held sides 0.100 and -0.351 against -0.352 mV) in 51 s against 167 s, with other runs sharing the machine.
 
 Single co-simulation run
    d_cosim with Icarus runs once per ngspice session. A deck with both a .tran line and a run command simulated twice and lost every port on the second pass. The whole-channel benches run exactly one transient from their control block.
@@ -92,6 +92,21 @@ Noise analysis with no input
 
 Control-language traps
    In an ngspice if, a ``|`` is read as an output redirect, so conditions use ``or``, and comparisons inside a let use ``gt`` and ``lt``. String comparison in if does not work, so the stability bench numbers its states and loops. A variable inside a vector name is written ``const.$figure``, because ``const.{$figure}`` is not expanded in an expression.
+
+Model bench
+   The model bench runs four block decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with a start-up file written into its run folder from the kit's, one thread and ten printed digits. The integrator deck runs a dark ramp at 32 pF and light ramps at 32 and 8 pF, so the effective capacitance comes out as a bank value plus a part common to every setting, which carries the finite loop gain. With ngspice's default six digits the dark ramp of 27 C read exactly zero and the two ramps gave a common part of exactly zero, so the start-up file asks for ten. The hold deck first started tracking 2 us into the run, which left the hold node without a DC path at the operating point, and the supply deck had track low for the same reason. Both failed gmin and source stepping, so both now track from the start.
+
+Model against the extracted core
+   The model reads full scale 0.18% above the channel on transistors at tt (0.99821 against 0.99638 V, signoff sim of the model bench). The model takes Cf from the schematic integrator, while the drawn core runs vint's bottom-plate bus beside the bank plates, which puts 73 fF of wiring from vint to the four banks and the summing node in parallel with 32 pF, 0.23% of it. The replica carries the same, so the dark rows do not see it.
+
+Model frame testbench and PWM light before power-up
+   The first model record of PWM light read 6.4% low with the pulse split across the window's close. The frame testbench powers the model up at 5 us and set the light there, which cancelled a pulse that had started at 3.5 us and whose tail falls inside the window. The testbench now leaves the light to the PWM source once one is given.
+
+Model decks and control-language strings
+   The first integrator deck chose its three runs with string comparisons in an if, which ngspice does not support, so every run was the dark one and the bench stopped on ramps that did not rise. The runs are numbered now, with their names set as string variables.
+
+Icarus and the kit's cell models
+   The gate-level runs of the sequencer bench read the kit's standard-cell Verilog, whose ``ifnone`` lines Icarus refuses. The bench works from a copy in its run folder without those lines, which changes no function because every delay there is zero. Icarus also reads ``$isunknown`` of a bit-select with a computed index as 1 whatever the bit holds, so the reset test copies each bit into a variable first.
 
 Crossings
 ---------

@@ -26,7 +26,7 @@ The plan of the channel was read by reviewers who had only the specification and
      - The held value was said to last T + 1 cycles, and valid rose half a cycle after the sample edge, before the hold had settled.
      - Costs margin
      - valid rises two cycles after the sample edge and falls when track rises. With the stop phase the held value lasts T - 2 cycles and valid is high for T - 4 of them.
-     - Covered in part: the whole-channel benches read Vdiff at the valid edge through the sequencer RTL in co-simulation. Open: the sequencer's self-checking bench at T = 16 and 128 us and across a change of tint_sel.
+     - Covered: the whole-channel benches read Vdiff at the valid edge through the sequencer RTL in co-simulation, and the row ``sequencer_bench`` checks every phase cycle by cycle, valid lasting T - 4 cycles, at T = 16, 64, 96 and 128 us and every cap_sel, with tint_sel and cap_sel changed in every phase and rst_n asserted in every phase, on the RTL and on its synthesised netlist.
    * - DR-4
      - With dvdd at 1.08 V and vdda at 3.6 V the PMOS latch of a level shifter sized at 3.0 V is too strong, so no switch moves.
      - Breaks the function
@@ -41,7 +41,7 @@ The plan of the channel was read by reviewers who had only the specification and
      - At vdda = 3.6 V the level shifters, drivers and switch gates see the full supply, beyond the 3.3 V gate rating.
      - Costs margin (reliability)
      - Those devices use L of at least 0.6 um (NMOS) and 0.5 um (PMOS), and the datasheet states the gate stress.
-     - The channel bench prints ``max_gate_source_v`` and ``max_drain_source_v``, the largest voltages across the level-shifter drivers, the switch gates and the op-amp outputs, from saved nodes. Open: the datasheet, which must state them at ff and 3.6 V.
+     - Covered: the channel bench prints ``max_gate_source_v`` and ``max_drain_source_v``, the largest voltages across the level-shifter drivers, the switch gates and the op-amp outputs, from saved nodes, and the datasheet states them at ff and 3.6 V with the crossing at -40 C.
    * - DR-7
      - A single-stage hold buffer puts 46 to 66 uV into Vdiff when it drives only the 5 pF ADC load.
      - Costs margin
@@ -91,7 +91,7 @@ The plan of the channel was read by reviewers who had only the specification and
      - With the diode on the summing node through reset, its current flows in the reset switch and Cf opens holding I Ron, so the reading depends on T and late light in reset is partly counted.
      - Costs margin
      - The diodes stay parked through reset and the settle cycle, and integrate opens and closes the window on the same switch.
-     - Covered in part: the channel and linearity benches run the revised frame. Open: the model's agreement row at T = 128 us.
+     - Covered: the channel and linearity benches run the revised frame, and the row ``model_agreement`` compares one full-scale frame at T = 128 us on transistors, with the extracted core, against the model, whose window counts only while integrate is high.
    * - DR-14
      - The summing nodes leak about 80 pA each at ff and 125 C, which cancels in Vdiff only as far as they leak alike, and the steering swap adds one more junction to each.
      - Costs margin

@@ -1,0 +1,214 @@
+Mitlux datasheet
+================
+
+Mitlux is a photocurrent-to-voltage channel for the RGB ambient-light sensor of an automotive lighting controller, on IHP SG13G2. It integrates the current of one photodiode on a switched cmim feedback capacitor and hands a held differential voltage to your ADC. A covered twin of the photodiode sits on an identical replica integrator, and the replica's output becomes the common mode of the single-to-differential stage, so the dark current of the lit diode cancels in the analog path up to 125 C. Both diodes sit at Vcm, so they see the same reverse bias at every temperature.
+
+A 128 us window on 32 pF turns 125 nA into 0.5 V at the integrator and 1.0 V of Vdiff. The window and the capacitor are set by pins, so full scale runs from 31 nA to 1 uA.
+
+Block diagram
+-------------
+
+::
+
+                 +---------------------+   vint    +-------------+  outp
+  pd_lit o-------| active integrator   |---------->| follower    |---+------>[ hold P ]---o out_p
+  lit diode      | steer, ota_n, + vcm |           +-------------+   |
+                 +---------------------+                            R1
+                                                                     |
+                 +---------------------+   vdvcm   +-------------+   | mid
+  pd_dark o------| replica integrator  |---------->| + inverter  |<--+ (- input)
+  covered diode  | identical to active |           +-------------+   |
+                 +---------------------+                  |         R2
+                                                          | outn     |
+                                                          +----------+------>[ hold N ]---o out_n
+
+  ibias ------> bias ------> every op-amp
+  clk, rst_n, tint_sel, cap_sel --> sequencer (dvdd) --> six level shifters (vdda)
+      reset, integrate -> both integrators   en[3:1] -> capacitor banks   track -> holds   valid -> ADC
+
+Vdiff = out_p - out_n = 2 (vint - vdvcm), centred on vdvcm. The integrators, the single-to-differential stage and the sample-and-hold are hand-written SPICE on sg13_hv_nmos, sg13_hv_pmos, cap_cmim and rppd. The sequencer is synthesisable SystemVerilog on the 1.2 V standard cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdda, vssa
+     - supply
+     - 3.0 to 3.6 V
+     - Analog supply and ground. vssa is the substrate and the photodiode anodes.
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V
+     - Logic supply of the sequencer and the level-shifter inputs. Any dvdd may meet any vdda.
+   * - vcm
+     - input
+     - 1.5 V
+     - Common mode. It loads only gates and park switches.
+   * - ibias
+     - input
+     - 10 uA
+     - Bias current sunk by the channel
+   * - pd_lit, pd_dark
+     - analog
+     - 1.5 V
+     - Cathodes of the lit and the covered photodiode
+   * - clk
+     - input
+     - dvdd
+     - 1 MHz clock
+   * - rst_n
+     - input
+     - dvdd
+     - Sequencer reset, active low. While it is low, reset is high and integrate, track and valid are low.
+   * - tint_sel[2:0]
+     - input
+     - dvdd
+     - Window T = 16 (n + 1) us
+   * - cap_sel[1:0]
+     - input
+     - dvdd
+     - Feedback capacitor C = 8 (n + 1) pF
+   * - out_p, out_n
+     - output
+     - 0.9 to 2.4 V
+     - Held outputs, each into a 5 pF ADC input
+   * - valid
+     - output
+     - dvdd
+     - High while out_p and out_n hold a settled result
+
+Frame
+-----
+
+Every edge falls on a rising edge of the 1 MHz clock. The first frame starts on the third rising edge after rst_n rises, and frames follow one another with no pause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - What happens
+   * - Reset
+     - 4
+     - reset is high and both diodes are parked on Vcm. tint_sel and cap_sel are latched, and the capacitor banks change here only.
+   * - Settle
+     - 1
+     - reset falls and its charge injection settles.
+   * - Window
+     - T
+     - integrate is high and both diodes are on their summing nodes. track rises 8 cycles before the window closes, and valid falls with it.
+   * - Stop
+     - 4
+     - integrate is low, both diodes are parked and the integrators stand still while the hold settles.
+   * - Sample edge
+     - 0
+     - track falls. valid rises two cycles later.
+   * - Gap
+     - 1
+     - Nothing moves.
+
+A frame is T + 10 cycles, 138 us at full scale. A result is held for T - 2 cycles and valid is high for T - 4 of them, so you must start the conversion while valid is high. A change of tint_sel or cap_sel takes effect at the next reset, so no window mixes two settings. The sequencer bench checks every phase cycle by cycle at T = 16, 64, 96 and 128 us and every cap_sel, with the settings changed and rst_n asserted in every phase.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - vdda
+     - 3.0 to 3.6 V
+   * - dvdd
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - vcm
+     - 1.5 V from a source of 100 Ohm or less
+   * - ibias
+     - 10 uA
+   * - clk
+     - 1 MHz
+   * - Photodiode junction capacitance
+     - 10 pF, as characterised
+   * - ADC load on out_p and out_n
+     - 5 pF each
+
+Electrical characteristics
+--------------------------
+
+@CHARACTERISTICS@
+
+Every row was judged by ``signoff run signoff/mitlux.toml`` (the channel) or ``signoff run signoff/core.toml`` (the core alone) in @RUN@. The locked corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop and hot dark rows at 125 C. "Extracted" means the whole channel on transistors with the drawn core taken from Magic's extraction of its layout (capacitance only, parallel fingers merged) and the other blocks as schematics. "Schematic with wire loads" means the op-amps in place with the extracted wire loads of the core, because the loop is opened inside it. The noise figure is an estimate from .noise of the integrating and tracking circuit from 1 Hz plus the reset and steering kT/C, because ngspice has no periodic noise analysis.
+
+Full scale of each setting
+--------------------------
+
+Full scale is the current that puts 0.5 V on the integrator and 1.0 V into Vdiff, I = 0.5 V x C / T.
+
+@SETTINGS@
+
+The model reads full scale at every one of the 32 settings within @SETTINGS_SPREAD@ (model records, ``make records``). The cmim spread moves full scale by about plus or minus 10% over the corners, so the full-scale row at every corner runs from @FS_LOW@ V (ss) to @FS_HIGH@ V (ff) against 0.87 to 1.15 V. The channel is untrimmed.
+
+Zero-light offset
+-----------------
+
+With no light, Vdiff is the offset difference of the two integrator op-amps and of the two hold buffers. @OFFSET@
+
+Transfer and linearity
+----------------------
+
+.. image:: transfer.png
+
+The upper plot is the held Vdiff at 2 to 100% of full scale on transistors, with the extracted core, at the three corners (linearity bench, @RUN@). The lower plot is the INL against the endpoint line through 2 and 100%, on transistors at the eight levels and from the model at 50 levels (``make records``). The row limit is 0.2% of full scale.
+
+Dark current
+------------
+
+.. image:: dark_shift.png
+
+The plot gives the move of the held Vdiff at full scale when a dark current flows in both diodes, against that dark current, at -40, 27 and 125 C (tt process, extracted core, ``make curves`` at @CURVES_RUN@). @DARK@
+
+The two summing nodes also leak. At ff and 125 C about 550 pA leaves each summing node at 8 pF, which ramps vint by 8.8 mV over a 128 us window (the bench ``integrator_leak`` of the crossings run, schematic). It is common to both integrators and cancels in Vdiff to the matching of the two nodes, but it uses 1.8% of the integrator's swing at the longest window and the smallest capacitor.
+
+Pulsed light
+------------
+
+.. image:: pwm_phase.png
+
+The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on one switch and the integrators stand still through the stop phase while the hold settles. The only phase error comes from light that is still on when the window closes: the op-amp needs an input error of I (1 + CL/Cf)/gm to carry the current, and that part of the diode's charge stays on the parked diode. A 12.8 us pulse of 1.25 uA ending at the window's close reads @PWM_WORST@ low at worst against the same pulse mid-window, against the project's limit of 0.2% (bench ``pwm_phase``, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor reading of the pulse that ends at the close beside it. For steady light the same input error reads low by about @STEADY@ of full scale.
+
+Noise
+-----
+
+.. image:: noise_shares.png
+
+The noise at zero light is @NOISE@ uV rms in Vdiff at tt, which gives @DR@ dB of dynamic range against 1.0 V full scale (noise bench, schematic with wire loads, estimate). Flicker noise counts from 1 Hz because there is no correlated double sampling. The plot gives each source's share.
+
+Gate stress
+-----------
+
+The kit rates the hv gates at 3.3 V. At vdda = 3.6 V the level-shifter drivers, the switch gates and the op-amp outputs see the whole supply. The channel bench prints the largest gate-source and drain-source voltage of those devices from saved nodes. @STRESS@ Devices that see the whole supply use L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Operation at 3.6 V is therefore a gate-stress condition that your product's lifetime budget must accept, and 3.3 V is the rating.
+
+Over-range
+----------
+
+A reading beyond full scale saturates the active integrator near 0.5 V below vdda. The next reset recovers it within its 4 cycles: after a frame at four times full scale, the two full-scale frames that follow differ by at most @OVERRANGE@ (bench ``overrange``, extracted). The N hold buffer is designed for outn down to 0.9 V, which is vint 0.6 V above vdvcm, or 1.2 times full scale. Readings beyond that are not specified.
+
+Model
+-----
+
+model/channel.sv is a real-number SystemVerilog model of the channel with the same ports, driven by rtl/sequencer.sv. Its parameters come from block runs at the same corner (the integrator's effective capacitance, steps, leakage and input error, the single-to-differential gains and offsets, the hold's time constant, pedestal and droop, and the supply current). Against one full-scale frame on transistors with the extracted core it reads @MODEL@. It reads high because it takes Cf from the schematic integrator, while the drawn core puts about 73 fF of wiring between vint and the bank plates in parallel with 32 pF.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The drawn core holds both integrators and the single-to-differential stage, 431 by 476 um. The 40 capacitor units of the two integrators sit in an 8 by 5 common-centroid array inside a ring of 30 dummy units, and the two integrators' switches and op-amps are mirrored about the core's axis. The core passes the kit's DRC and LVS against its schematic (``signoff run signoff/core.toml``).

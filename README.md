@@ -26,7 +26,7 @@ A 128 us window on 32 pF turns 125 nA into 0.5 V at the integrator and 1.0 V of 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone. Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling and droop benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
+Every figure below comes from `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone. Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling and droop benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only, with parallel fingers merged into one device each by `layout/merge_fingers.tcl`) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -43,9 +43,10 @@ Every figure below comes from `signoff run signoff/mitlux.toml`, with the whole 
 | Phase margin, inverter | at least 60 deg | 76.0 deg | ff, 125 C | schematic with extracted wire loads |
 | Phase margin, hold buffers | at least 60 deg | 68.3 deg | ff, -40 C | schematic with extracted wire loads |
 | Supply current | at most 0.6 mA | 0.474 mA | tt | extracted core |
-| Model against the extracted core | at most 1% | not built | | |
-| Sequencer bench and reset test | 0 failures, 0 unknown outputs | not built | | |
-| Sequencer flow | no violation, no negative slack | not built | | |
+| Model against the extracted core, full-scale Vdiff | at most 1% | @MODEL_ROW@ | model against extracted core |
+| Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | no corner | RTL and synthesised netlist in Icarus |
+| Sequencer flow, routing violations | none | @FLOW_VIOL@ | slow and fast logic corners | OpenROAD flow |
+| Sequencer flow, setup and hold slack with a 5% derate | at least 0 ns | @FLOW_SLACK@ | slow and fast logic corners | OpenROAD flow |
 | Dynamic range, stretch | at least 80 dB | 80.2 dB | tt | as the dynamic range row |
 | Dark rejection 0 to 20 nA at 125 C, stretch | at most 2 mV | 0.026 mV | ff, 125 C | extracted core |
 
@@ -58,7 +59,7 @@ The project's own configuration adds these rows, at every corner unless stated:
 | Offset, zero-light Vdiff, 8 mismatch samples at tt | at most 20 mV | 9.84 mV | tt, sample 5 | extracted core |
 | Dark rejection of the core alone (signoff/core.toml) | at most 1 mV | 0.004 mV | ff | extracted core |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds the reset and steering kT/C of both integrators. The parts that are not built yet stand in `signoff/pending`.
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds the reset and steering kT/C of both integrators. The model bench simulates the integrator, the single-to-differential stage, the hold and the supply as schematic blocks at each corner, runs the real-number model `model/channel.sv` with those parameters in Icarus, and compares its full-scale Vdiff with one frame of the channel on transistors with the extracted core. `signoff/pending` is empty: every row is built and met. The datasheet, `doc/datasheet.rst`, gives every figure with its corner and source, and `doc/model_records.rst` holds the records that run on the model (linearity over 50 levels, full scale at all 32 settings and PWM light over a whole period of phase).
 
 PWM light reads the same wherever its pulse falls in the window, because the window closes four cycles before the sample edge and the held value is taken from integrators that stand still. The bench `pwm_phase` reads a 12.8 us pulse of 1.25 uA mid-window, ending at the window's close, split across both edges and starting at the open. The pulse that ends at the close reads lowest, because the light still on leaves its input error on the parked diode.
 
@@ -92,39 +93,38 @@ The first frame starts on the third rising clock edge after rst_n rises. A frame
 |---|---|
 | ip/ | One SPICE subcircuit a block: bias, ota_n, ota_p, opamp_s2d, integrator, s2d, sample_hold, level_shifter, core and channel |
 | rtl/ | The sequencer in SystemVerilog |
-| layout/ | Magic Tcl scripts that draw the core, and the script that plots it |
-| benches/ | ngspice benches, one for each bench of the sign-off configurations, and their fixtures |
+| model/ | The real-number model of the channel, its frame testbench, the sequencer's self-checking testbench and reset test, and the script of the model records |
+| flow/ | The OpenROAD flow script of the sequencer, its settings and constraints |
+| layout/ | Magic Tcl scripts that draw the core, the finger merge of its extraction, and the script that plots it |
+| benches/ | ngspice benches and command benches, one for each bench of the sign-off configurations, and their fixtures |
 | signoff/ | The sign-off configurations of the channel (kind models) and of the drawn core (kind analog), the locked rows, and the list of open items |
 | crossings/ | The configuration and script of the crossings run, which is not part of CI |
-| tests/ | Tests of the project's own measurement script and bench guard, their cases, and the planted faults |
-| doc/ | Design review and design notes |
+| curves/ | The configuration of the dark-current curve of the datasheet, which is not part of CI |
+| tests/ | Tests of the project's own measurement scripts and bench guard, their cases, and the planted faults |
+| doc/ | Datasheet and its curves, model records, design review and design notes, and the script that draws the curves |
 
 ## Tools
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic, Netgen, KLayout with its Python module (found through `$PYTHON_EXE`), Tcl 8.6 and GNU Make. The sign-off command `signoff` is a tool the project needs: it runs the benches at every corner and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Yosys, OpenROAD with the stock OpenROAD flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module (found through `$PYTHON_EXE`), Tcl 8.6 and GNU Make. Drawing the datasheet's curves needs a Python with matplotlib (`PLOT_PYTHON`, default `python3`), which is not used in CI. The sign-off command `signoff` is a tool the project needs: it runs the benches at every corner and judges each figure against the locked rows. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`.
 
 ## Use
 
-Draw the core into `build/layout/core.gds`:
+Build the sequencer, draw the core into `build/layout/core.gds` and extract it with its fingers merged:
 
 ```
-make layout
+make extract
 ```
 
-Run the channel bench at the typical corner, with the extracted core, and print its figures:
-
-```
-make channel
-```
-
-Run the project's tests and then the whole sign-off on every configuration in `signoff/`:
+Run the project's tests and then the whole sign-off on every configuration in `signoff/`. This is what CI runs:
 
 ```
 make test
 ```
 
-Run each block's shortest bench once at the crossings of the corners (about an hour on 8 cores, not part of CI). The summary goes to `build/crossings/summary.txt`:
+Run one bench while you work, for example the channel at the typical corner with the extracted core (`make channel`), or the sequencer's flow alone (`make flow`):
 
 ```
-make crossings
+signoff sim signoff/mitlux.toml channel --corner tt_3v3_27c
 ```
+
+The records that are too long for CI are make targets, and each writes its results whether they pass or fail. `make records` runs the model records into `doc/model_records.rst` (about 20 minutes). `make curves` runs the dark-current curve on transistors at three temperatures (about an hour on 8 cores). `make plots` then draws the datasheet's curves from the last sign-off run, the records and the curves. `make crossings` runs each block's shortest bench once at the crossings of the corners (about an hour on 8 cores) and writes its summary to `build/crossings/summary.txt`.
