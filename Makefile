@@ -69,12 +69,17 @@ test: tests signoff
 tests:
 	tclsh tests/all.tcl
 
+# The drawn core's configuration keeps three cores busy for three minutes, so it
+# runs beside the channel's, whose first minutes leave room.
 signoff: sequencer extract
-	@for config in signoff/*.toml; do \
-		case $$config in *.limits.toml) continue ;; esac; \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@echo "signoff run signoff/core.toml, beside the channel (log in build/logs/signoff_core.log)"
+	@$(SIGNOFF) run signoff/core.toml > build/logs/signoff_core.log 2>&1 & core=$$!; \
+	echo "signoff run signoff/mitlux.toml"; \
+	$(SIGNOFF) run signoff/mitlux.toml; channel=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "signoff run signoff/core.toml"; cat build/logs/signoff_core.log; \
+	test $$channel -eq 0 && test $$drawn -eq 0
 
 clean:
 	rm -rf build

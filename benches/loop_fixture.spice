@@ -13,9 +13,11 @@
 * At ss and -40 C Newton's method fails here within the default 100 steps, and once
 * gmin and source stepping fail ngspice falls back to a transient operating point,
 * in which the 1 TH inductors carry no current and vint lands anywhere. More steps
-* and a 1 TOhm shunt on every node make it converge directly. The shunt is 200 times
-* the impedance of 32 pF at 1 Hz, so it moves no figure of these benches.
-.option itl1=5000 rshunt=1e12
+* and a 1 TOhm shunt on every node make it converge. The shunt is 200 times the
+* impedance of 32 pF at 1 Hz, so it moves no figure of these benches. Plain Newton
+* still spent all 5000 steps in most states before gmin stepping found the point, so
+* the operating point starts with gmin stepping (noopiter), four times faster.
+.option itl1=5000 rshunt=1e12 noopiter
 
 * supply and bias
 vvdda vdda 0 {vdd}

@@ -152,7 +152,55 @@ Full scale of each setting
 
 Full scale is the current that puts 0.5 V on the integrator and 1.0 V into Vdiff, I = 0.5 V x C / T.
 
-@SETTINGS@
+.. list-table:: Full-scale current (nA)
+   :header-rows: 1
+   :stub-columns: 1
+
+   * - tint_sel, window
+     - cap_sel 0, 8 pF
+     - cap_sel 1, 16 pF
+     - cap_sel 2, 24 pF
+     - cap_sel 3, 32 pF
+   * - 0, 16 us
+     - 250
+     - 500
+     - 750
+     - 1000
+   * - 1, 32 us
+     - 125
+     - 250
+     - 375
+     - 500
+   * - 2, 48 us
+     - 83.3
+     - 166.7
+     - 250
+     - 333.3
+   * - 3, 64 us
+     - 62.5
+     - 125
+     - 187.5
+     - 250
+   * - 4, 80 us
+     - 50
+     - 100
+     - 150
+     - 200
+   * - 5, 96 us
+     - 41.7
+     - 83.3
+     - 125
+     - 166.7
+   * - 6, 112 us
+     - 35.7
+     - 71.4
+     - 107.1
+     - 142.9
+   * - 7, 128 us
+     - 31.2
+     - 62.5
+     - 93.8
+     - 125
 
 The model reads full scale at every one of the 32 settings within @SETTINGS_SPREAD@ (model records, ``make records``). The cmim spread moves full scale by about plus or minus 10% over the corners, so the full-scale row at every corner runs from @FS_LOW@ V (ss) to @FS_HIGH@ V (ff) against 0.87 to 1.15 V. The channel is untrimmed.
 
@@ -173,7 +221,7 @@ Dark current
 
 .. image:: dark_shift.png
 
-The plot gives the move of the held Vdiff at full scale when a dark current flows in both diodes, against that dark current, at -40, 27 and 125 C (tt process, extracted core, ``make curves`` at @CURVES_RUN@). @DARK@
+The plot gives the move of the held Vdiff at full scale when a dark current flows in both diodes, against that dark current, at -40, 27 and 125 C (tt process, extracted core, ``make curves`` at the circuits of commit a934f8d). From 1 to 20 nA and at every one of the three temperatures the held Vdiff moves by at most 0.011 mV, which is the resolution of the transient, against 1 mV for the 5 nA step of the row dark_rejection and 2 mV for the 20 nA step of the stretch row at 125 C. The covered diode must match the lit one in area and junction, because the cancellation is only as good as the match of the two dark currents.
 
 The two summing nodes also leak. At ff and 125 C about 550 pA leaves each summing node at 8 pF, which ramps vint by 8.8 mV over a 128 us window (the bench ``integrator_leak`` of the crossings run, schematic). It is common to both integrators and cancels in Vdiff to the matching of the two nodes, but it uses 1.8% of the integrator's swing at the longest window and the smallest capacitor.
 
@@ -182,7 +230,7 @@ Pulsed light
 
 .. image:: pwm_phase.png
 
-The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on one switch and the integrators stand still through the stop phase while the hold settles. The only phase error comes from light that is still on when the window closes: the op-amp needs an input error of I (1 + CL/Cf)/gm to carry the current, and that part of the diode's charge stays on the parked diode. A 12.8 us pulse of 1.25 uA ending at the window's close reads @PWM_WORST@ low at worst against the same pulse mid-window, against the project's limit of 0.2% (bench ``pwm_phase``, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor reading of the pulse that ends at the close beside it. For steady light the same input error reads low by about @STEADY@ of full scale.
+The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on one switch and the integrators stand still through the stop phase while the hold settles. The only phase error comes from light that is still on when the window closes: the op-amp needs an input error of I (1 + CL/Cf)/gm to carry the current, and that part of the diode's charge stays on the parked diode. A 12.8 us pulse of 1.25 uA ending at the window's close reads @PWM_WORST@ low at worst against the same pulse mid-window, against the project's limit of 0.2% (bench ``pwm_phase``, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor reading of the pulse that ends at the close beside it. For steady light the same input error reads low by about 0.012% at T = 128 us and 0.09% at T = 16 us, from the input error of 1.49 kOhm per ampere that the model bench measures at tt (the charge left is 10 pF times that error) of full scale.
 
 Noise
 -----
