@@ -1,5 +1,10 @@
 * Whole-channel supplies, logic and loads
 
+* solve with KLU
+* It ran the channel bench at ss 2.4 times faster than the default sparse solver,
+* with the same figures. No bench that includes this fixture runs .noise, which KLU breaks.
+.option klu
+
 * ramp the supplies from zero
 vvdda vdda_pin 0 pwl(0 0 5u {vdd})
 rvdda vdda_pin vdda 0.5

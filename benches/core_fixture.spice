@@ -19,6 +19,11 @@
 .csparam sample_edge = {sample_edge}
 .csparam half_dvdd = {dvdd / 2}
 
+* solve with KLU
+* It ran the channel bench at ss 2.4 times faster than the default sparse solver,
+* with the same figures. No bench that includes this fixture runs .noise, which KLU breaks.
+.option klu
+
 * ramp the supplies from zero
 vvdda vdda_pin 0 pwl(0 0 5u {vdd})
 rvdda vdda_pin vdda 0.5

@@ -79,7 +79,10 @@ Leakage read as overshoot
    In the crossings run at ss and 125 C the step cross-check read 62 degrees at 32 pF and 60 degrees at 8 pF, against 77 degrees and more from the loop gain. The summing node's leakage ramps vint by several microvolts per microsecond at 125 C, so the reading 6 us after the step lay below the peak. The bench now subtracts the same run without the step, and reads 1.2% overshoot (70.4 degrees) at 32 pF and none at 8 pF there.
 
 Run time with the extracted core
-   Magic extracts every finger of the drawn core as a device of its own, 440 MOS in place of about 80, so each whole-channel bench ran about four times longer than on the schematic (5.8 against 1.5 minutes for the channel bench at tt). In a clean-clone CI run the linearity bench at ss passed signoff's 30-minute limit and gave no value, so the bench got 60 minutes, and CI took 54 minutes on 8 cores. Magic's own merging of parallel devices writes M copies, which share one mismatch draw in ngspice and would overstate the mismatch rows, and the KLU solver made the channel bench only 8% faster, so neither is used. Instead ``make extract`` takes Magic's netlist from ``signoff extract`` and ``layout/merge_fingers.tcl`` writes each group of fingers with the same four nets and length as one device with ng set to the finger count, the summed width and the summed junctions, which is how the schematic gives them, and drops the 40 shorted dummies. The kit's mismatch scales with the whole w times l of a device, so a merged device draws the spread of its fingers together. Every capacitor of the extraction is kept. signoff/mitlux.toml names the merged netlist as the core's extraction, and signoff matches it against the schematic. signoff sim of the settling bench at tt and 125 C gave the same figures on both netlists (0.006 mV, held sides 0.100 and -0.351 against -0.352 mV) in 51 s against 167 s, with other runs sharing the machine.
+   Magic extracts every finger of the drawn core as a device of its own, 440 MOS in place of about 80, so each whole-channel bench ran about four times longer than on the schematic (5.8 against 1.5 minutes for the channel bench at tt). In a clean-clone CI run the linearity bench at ss passed signoff's 30-minute limit and gave no value, so the bench got 60 minutes, and CI took 54 minutes on 8 cores. Magic's own merging of parallel devices writes M copies, which share one mismatch draw in ngspice and would overstate the mismatch rows, so it is not used, and on Magic's netlist the KLU solver made the channel bench only 8% faster. Instead ``make extract`` takes Magic's netlist from ``signoff extract`` and ``layout/merge_fingers.tcl`` writes each group of fingers with the same four nets and length as one device with ng set to the finger count, the summed width and the summed junctions, which is how the schematic gives them, and drops the 40 shorted dummies. The kit's mismatch scales with the whole w times l of a device, so a merged device draws the spread of its fingers together. Every capacitor of the extraction is kept. signoff/mitlux.toml names the merged netlist as the core's extraction, and signoff matches it against the schematic. signoff sim of the settling bench at tt and 125 C gave the same figures on both netlists (0.006 mV, held sides 0.100 and -0.351 against -0.352 mV) in 51 s against 167 s, with other runs sharing the machine.
+
+KLU on the merged netlist
+   On the merged netlist KLU ran the channel bench at ss in 96 s against 228 s for the default sparse solver, with every printed figure the same (signoff sim of the channel bench, both runs side by side), so the whole-channel and core fixtures now select it. The stability bench ran slower with KLU, and .noise must not use it, so the loop fixture keeps the sparse solver.
 
 Operating point time in the loop benches
    With 5000 Newton steps allowed, the operating point of the loop fixture ran all of them in most states before dynamic gmin stepping found the point, about 11 s each time. The stability bench solves the operating point 40 times (8 states and two injections for each loop), so each run took 7 to 8 minutes, and the planted Miller fault ran it six more times. The fixture now starts with gmin stepping (ngspice's noopiter), which takes 2.6 s. signoff sim of the stability bench at every corner and temperature gave the same margins to the last digit as before, with no transient fallback, in 2 min 23 s on 6 cores.
