@@ -168,19 +168,19 @@ Electrical characteristics
    * - Dark rejection, Vdiff move for a 0 to 5 nA dark step
      - at most 1 mV
      - 0.006 mV
-     - 0.010 mV
+     - 0.0096 mV
      - ss
      - extracted
    * - Dark rejection, 8 mismatch samples
      - at most 1 mV
      - -
-     - 0.016 mV
+     - 0.0163 mV
      - tt, sample 2
      - extracted
    * - Integral nonlinearity, 2 to 100% of full scale
      - at most 0.2% of full scale
      - 0.0035%
-     - 0.0064%
+     - 0.0065%
      - ss
      - extracted
    * - Dynamic range at zero light
@@ -191,14 +191,14 @@ Electrical characteristics
      - schematic with wire loads, estimate
    * - Settling, held output error 2 us after the sample edge
      - at most 0.5 mV
-     - 0 to 0.006 mV
-     - 0.0125 mV
+     - 0.001 to 0.006 mV
+     - 0.0124 mV
      - ff, 125 C
      - extracted
    * - Hold droop over 100 us at 125 C
      - at most 2 mV
      - 0.027 mV
-     - 0.089 mV
+     - 0.090 mV
      - ff
      - extracted
    * - Phase margin, integrator op-amp
@@ -246,7 +246,7 @@ Electrical characteristics
    * - Over-range recovery after four times full scale
      - at most 0.5 mV (project's row)
      - 0.012 mV
-     - 0.013 mV
+     - 0.012 mV
      - ff
      - extracted
    * - Zero-light offset, 8 mismatch samples
@@ -257,14 +257,14 @@ Electrical characteristics
      - extracted
    * - Dark rejection of the core alone
      - at most 1 mV (core's row)
-     - -
+     - 0.0026 mV
      - 0.004 mV
      - ff
      - extracted, unmerged
    * - Dark rejection, 0 to 20 nA at 125 C
      - at most 2 mV (stretch)
-     - 0.0086 mV
-     - 0.025 mV
+     - 0.009 mV
+     - 0.024 mV
      - ff
      - extracted
    * - Sequencer bench and reset test
@@ -286,7 +286,7 @@ Electrical characteristics
      - fast (hold)
      - OpenROAD flow
 
-Every row was judged by ``signoff run signoff/mitlux.toml`` (the channel) or ``signoff run signoff/core.toml`` (the core alone) in the CI run of commit a934f8d (``.ci/run`` on a clean clone). The locked corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop and hot dark rows at 125 C. "Extracted" means the whole channel on transistors with the drawn core taken from Magic's extraction of its layout (capacitance only, parallel fingers merged) and the other blocks as schematics. "Schematic with wire loads" means the op-amps in place with the extracted wire loads of the core, because the loop is opened inside it. The noise figure is an estimate from .noise of the integrating and tracking circuit from 1 Hz plus the reset and steering kT/C, because ngspice has no periodic noise analysis. The supply current row holds at typical only. The same bench reads 0.472 mA at ss and 0.476 mA at ff.
+Every row was judged by ``signoff run signoff/mitlux.toml`` (the channel) or ``signoff run signoff/core.toml`` (the core alone) in the CI run of commit 088033a (``.ci/run`` on a clean clone). The locked corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop and hot dark rows at 125 C. "Extracted" means transistors with the drawn core taken from Magic's extraction of its layout (capacitance only, parallel fingers merged) and the other blocks as schematics, the whole channel except in the settling and droop rows, which run the core with the hold. The core's own row runs on Magic's netlist before the merge ("unmerged"). "Schematic with wire loads" means the op-amps in place with the extracted wire loads of the core, because the loop is opened inside it. The noise figure is an estimate from .noise of the integrating and tracking circuit from 1 Hz plus the reset and steering kT/C, because ngspice has no periodic noise analysis. The supply current row holds at typical only. The same bench reads 0.472 mA at ss and 0.476 mA at ff.
 
 Full scale of each setting
 --------------------------
@@ -348,21 +348,21 @@ The model reads full scale at every one of the 32 settings within 0.9974 to 0.99
 Zero-light offset
 -----------------
 
-With no light, Vdiff is the offset difference of the two integrator op-amps and of the two hold buffers. Over the 8 fixed-seed mismatch samples of the row offset at tt (CI run of commit a934f8d, extracted) it reads 5.97, 1.33, -6.20, -4.39, -4.26, -11.25, -0.89 and -0.46 mV, a mean of -2.5 mV and a standard deviation of 5.2 mV. The largest, 11.2 mV, is 1.1% of full scale, against the project's limit of 20 mV. The offset is the same in every frame, so you can take it out with one dark reading.
+With no light, Vdiff is the offset difference of the two integrator op-amps, the single-to-differential stage and the two hold buffers. Over the 8 fixed-seed mismatch samples of the row offset at tt (CI run of commit 088033a, extracted) it reads 5.97, 1.33, -6.20, -4.39, -4.26, -11.25, -0.89 and -0.46 mV, a mean of -2.5 mV and a standard deviation of 5.2 mV. The largest, 11.2 mV, is 1.1% of full scale, against the project's limit of 20 mV. The offset is the same in every frame, so you can take it out with one dark reading.
 
 Transfer and linearity
 ----------------------
 
 .. image:: transfer.png
 
-The upper plot is the held Vdiff at 2 to 100% of full scale on transistors, with the extracted core, at the three corners (linearity bench, the CI run of commit a934f8d (``.ci/run`` on a clean clone)). The lower plot is the INL against the endpoint line through 2 and 100%, on transistors at the eight levels and from the model at 50 levels (``make records``). The row limit is 0.2% of full scale.
+The upper plot is the held Vdiff at 2 to 100% of full scale on transistors, with the extracted core, at the three corners (linearity bench in the CI run of commit 088033a). The lower plot is the INL against the endpoint line through 2 and 100%, on transistors at the eight levels and from the model at 50 levels (``make records``). The row limit is 0.2% of full scale.
 
 Dark current
 ------------
 
 .. image:: dark_shift.png
 
-The plot gives the move of the held Vdiff at full scale when a dark current flows in both diodes, against that dark current, at -40, 27 and 125 C (tt process, extracted core, ``make curves`` at the circuits of commit a934f8d). From 1 to 20 nA and at every one of the three temperatures the held Vdiff moves by at most 0.011 mV, which is at the 10 uV resolution of the printed readings, against 1 mV for the 5 nA step of the row dark_rejection and 2 mV for the 20 nA step of the stretch row at 125 C. The covered diode must match the lit one in area and junction, because the cancellation is only as good as the match of the two dark currents.
+The plot gives the move of the held Vdiff at full scale when a dark current flows in both diodes, against that dark current, at -40, 27 and 125 C (tt process, extracted core, ``make curves`` on the circuits of commit a934f8d, before the fixtures chose KLU). From 1 to 20 nA and at every one of the three temperatures the held Vdiff moves by at most 0.011 mV, which is at the 10 uV resolution of the printed readings, against 1 mV for the 5 nA step of the row dark_rejection and 2 mV for the 20 nA step of the stretch row at 125 C. The covered diode must match the lit one in area and junction, because the cancellation is only as good as the match of the two dark currents.
 
 The two summing nodes also leak. At ff and 125 C about 550 pA leaves each summing node at 8 pF, which ramps vint by 8.8 mV over a 128 us window (the bench ``integrator_leak`` of the crossings run, schematic). It is common to both integrators and cancels in Vdiff to the matching of the two nodes, but it uses 1.8% of the integrator's swing at the longest window and the smallest capacitor.
 
@@ -371,7 +371,7 @@ Pulsed light
 
 .. image:: pwm_phase.png
 
-The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on one switch and the integrators stand still through the stop phase while the hold settles. The only phase error comes from light that is still on when the window closes: the op-amp needs an input error of I (1 + CL/Cf)/gm to carry the current, and that part of the diode's charge stays on the parked diode. A 12.8 us pulse of 1.25 uA ending at the window's close reads 0.121% (ff) low at worst against the same pulse mid-window, against the project's limit of 0.2% (bench ``pwm_phase``, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor reading of the pulse that ends at the close beside it. For steady light the same input error reads low by about 0.012% at T = 128 us and 0.09% at T = 16 us, from the input error of 1.49 kOhm per ampere that the model bench measures at tt (the charge left is 10 pF times that error) of full scale.
+The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on one switch and the integrators stand still through the stop phase while the hold settles. The only phase error comes from light that is still on when the window closes: the op-amp needs an input error of I (1 + CL/Cf)/gm to carry the current, and that part of the diode's charge stays on the parked diode. A 12.8 us pulse of 1.25 uA ending at the window's close reads at worst 0.121% low (ff) against the same pulse mid-window, against the project's limit of 0.2% (bench ``pwm_phase``, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor reading of the pulse that ends at the close beside it. For steady light the same effect reads low by about 0.012% of full scale at T = 128 us and 0.09% at T = 16 us. The model bench measures the input error at tt as 1.49 kOhm times the light current, and the 10 pF of the diode keeps the charge of that voltage.
 
 Noise
 -----
@@ -383,12 +383,12 @@ The noise at zero light is 97.6 uV rms in Vdiff at tt, which gives 80.2 dB of dy
 Gate stress
 -----------
 
-The kit rates the hv gates at 3.3 V. At vdda = 3.6 V the level-shifter drivers, the switch gates and the op-amp outputs see the whole supply. The channel bench prints the largest gate-source and drain-source voltage of those devices from saved nodes. At ff, 3.6 V and 125 C the largest gate-source voltage is 3.87 V and the largest drain-source voltage 3.66 V (CI run of commit a934f8d, extracted). At 3.6 V and -40 C, a crossing outside CI, the gate-source voltage reaches 3.93 V, from the undershoot of the level-shifter driver nodes (crossings run, extracted core before the finger merge). At 3.3 V it is 3.63 V, about 0.3 V above the supply, and at 3.0 V 3.29 V. Devices that see the whole supply use L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Operation at 3.6 V is therefore a gate-stress condition that your product's lifetime budget must accept, and 3.3 V is the rating.
+The kit rates the hv gates at 3.3 V. At vdda = 3.6 V the level-shifter drivers, the switch gates and the op-amp outputs see the whole supply. The channel bench prints the largest gate-source and drain-source voltage of those devices from saved nodes. At ff, 3.6 V and 125 C the largest gate-source voltage is 3.87 V and the largest drain-source voltage 3.66 V (CI run of commit 088033a, extracted). At 3.6 V and -40 C, a crossing outside CI, the gate-source voltage reaches 3.93 V, from the undershoot of the level-shifter driver nodes (crossings run, extracted core before the finger merge). At 3.3 V it is 3.63 V, about 0.3 V above the supply, and at 3.0 V 3.29 V. Devices that see the whole supply use L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Operation at 3.6 V is therefore a gate-stress condition that your product's lifetime budget must accept, and 3.3 V is the rating.
 
 Over-range
 ----------
 
-A reading beyond full scale saturates the active integrator near 0.5 V below vdda. The next reset recovers it within its 4 cycles: after a frame at four times full scale, the two full-scale frames that follow differ by at most 0.013 mV (ff) (bench ``overrange``, extracted). The N hold buffer is designed for outn down to 0.9 V, which is vint 0.6 V above vdvcm, or 1.2 times full scale. Readings beyond that are not specified.
+A reading beyond full scale saturates the active integrator near 0.5 V below vdda. The next reset recovers it within its 4 cycles: after a frame at four times full scale, the two full-scale frames that follow differ by at most 0.012 mV (ff, bench ``overrange``, extracted). The N hold buffer is designed for outn down to 0.9 V, which is vint 0.6 V above vdvcm, or 1.2 times full scale. Readings beyond that are not specified.
 
 Model
 -----

@@ -84,6 +84,9 @@ Run time with the extracted core
 KLU on the merged netlist
    On the merged netlist KLU ran the channel bench at ss in 96 s against 228 s for the default sparse solver, with every printed figure the same (signoff sim of the channel bench, both runs side by side), so the whole-channel and core fixtures now select it. The stability bench ran slower with KLU, and .noise must not use it, so the loop fixture keeps the sparse solver.
 
+CI time
+   With the merged netlist, KLU in the transient fixtures, gmin stepping first in the loop fixture and the core's configuration run beside the channel's, a clean-clone CI run took 21 minutes on 8 cores (commit 088033a), against 54 minutes before. The sign-off of the channel took 16 minutes for its rows and 5 minutes for its three planted faults.
+
 Operating point time in the loop benches
    With 5000 Newton steps allowed, the operating point of the loop fixture ran all of them in most states before dynamic gmin stepping found the point, about 11 s each time. The stability bench solves the operating point 40 times (8 states and two injections for each loop), so each run took 7 to 8 minutes, and the planted Miller fault ran it six more times. The fixture now starts with gmin stepping (ngspice's noopiter), which takes 2.6 s. signoff sim of the stability bench at every corner and temperature gave the same margins to the last digit as before, with no transient fallback, in 2 min 23 s on 6 cores.
 

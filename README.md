@@ -26,18 +26,18 @@ A 128 us window on 32 pF turns 125 nA into 0.5 V at the integrator and 1.0 V of 
 
 ## Results
 
-Every figure below comes from the CI run of commit a934f8d, that is `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone. Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling and droop benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only, with parallel fingers merged into one device each by `layout/merge_fingers.tcl`) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
+Every figure below comes from the CI run of commit 088033a, that is `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone. Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling and droop benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only, with parallel fingers merged into one device each by `layout/merge_fingers.tcl`) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Full-scale Vdiff, typical | 0.97 to 1.03 V | 0.996 V | tt | extracted core |
 | Full-scale Vdiff, every corner | 0.87 to 1.15 V | 0.906 V (1.106 V at ff) | ss | extracted core |
-| Dark rejection, 0 to 5 nA | at most 1 mV | 0.010 mV | ss | extracted core |
-| Dark rejection, 8 mismatch samples | at most 1 mV | 0.016 mV | tt, sample 2 | extracted core |
-| Integral nonlinearity, 2 to 100% | at most 0.2% of full scale | 0.0064% | ss | extracted core |
+| Dark rejection, 0 to 5 nA | at most 1 mV | 0.0096 mV | ss | extracted core |
+| Dark rejection, 8 mismatch samples | at most 1 mV | 0.0163 mV | tt, sample 2 | extracted core |
+| Integral nonlinearity, 2 to 100% | at most 0.2% of full scale | 0.0065% | ss | extracted core |
 | Dynamic range at zero light | at least 74 dB | 80.2 dB | tt | schematic with extracted wire loads, estimate from .noise plus kT/C |
-| Settling 2 us after the sample edge | at most 0.5 mV | 0.0125 mV | ff, 125 C | extracted core |
-| Hold droop over 100 us | at most 2 mV | 0.089 mV | ff, 125 C | extracted core |
+| Settling 2 us after the sample edge | at most 0.5 mV | 0.0124 mV | ff, 125 C | extracted core |
+| Hold droop over 100 us | at most 2 mV | 0.090 mV | ff, 125 C | extracted core |
 | Phase margin, integrator | at least 60 deg | 66.2 deg | ff, -40 C | schematic with extracted wire loads |
 | Phase margin, follower | at least 60 deg | 80.6 deg | ff, 125 C | schematic with extracted wire loads |
 | Phase margin, inverter | at least 60 deg | 76.0 deg | ff, 125 C | schematic with extracted wire loads |
@@ -48,18 +48,18 @@ Every figure below comes from the CI run of commit a934f8d, that is `signoff run
 | Sequencer flow, routing violations | none | 0 | slow and fast logic corners | OpenROAD flow |
 | Sequencer flow, setup and hold slack with a 5% derate | at least 0 ns | 499.46 ns setup, 0.097 ns hold | slow (setup), fast (hold) | OpenROAD flow |
 | Dynamic range, stretch | at least 80 dB | 80.2 dB | tt | as the dynamic range row |
-| Dark rejection 0 to 20 nA at 125 C, stretch | at most 2 mV | 0.025 mV | ff, 125 C | extracted core |
+| Dark rejection 0 to 20 nA at 125 C, stretch | at most 2 mV | 0.024 mV | ff, 125 C | extracted core |
 
 The project's own configuration adds these rows, at every corner unless stated:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Pulsed light, a 12.8 us PWM pulse against the same pulse mid-window | at most 0.2% | 0.121% | ff | extracted core |
-| Over-range recovery, two full-scale readings after one at four times full scale | at most 0.5 mV | 0.013 mV | ff | extracted core |
+| Over-range recovery, two full-scale readings after one at four times full scale | at most 0.5 mV | 0.012 mV | ff | extracted core |
 | Offset, zero-light Vdiff, 8 mismatch samples at tt | at most 20 mV | 11.25 mV | tt, sample 6 | extracted core |
-| Dark rejection of the core alone (signoff/core.toml) | at most 1 mV | 0.004 mV | ff | extracted core |
+| Dark rejection of the core alone (signoff/core.toml) | at most 1 mV | 0.004 mV | ff | extracted core, Magic's netlist before the finger merge |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds the reset and steering kT/C of both integrators. The model bench simulates the integrator, the single-to-differential stage, the hold and the supply as schematic blocks at each corner, runs the real-number model `model/channel.sv` with those parameters in Icarus, and compares its full-scale Vdiff with one frame of the channel on transistors with the extracted core. `signoff/pending` is empty: every row is built and met. The datasheet, `doc/datasheet.rst`, gives every figure with its corner and source, and `doc/model_records.rst` holds the records that run on the model (linearity over 50 levels, full scale at all 32 settings and PWM light over a whole period of phase).
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds the reset and steering kT/C of both integrators. The model bench simulates the integrator, the single-to-differential stage, the hold and the supply as schematic blocks at each corner, runs the real-number model `model/channel.sv` with those parameters in Icarus, and compares its full-scale Vdiff with one frame of the channel on transistors with the extracted core. `signoff/pending` is empty: every row is built and met, and both configurations ended SIGNOFF PASS in that run, with the three planted faults of the channel and the layout fault of the core caught. The datasheet, `doc/datasheet.rst`, gives every figure with its corner and source, and `doc/model_records.rst` holds the records that run on the model (linearity over 50 levels, full scale at all 32 settings and PWM light over a whole period of phase).
 
 PWM light reads the same wherever its pulse falls in the window, because the window closes four cycles before the sample edge and the held value is taken from integrators that stand still. The bench `pwm_phase` reads a 12.8 us pulse of 1.25 uA mid-window, ending at the window's close, split across both edges and starting at the open. The pulse that ends at the close reads lowest, because the light still on leaves its input error on the parked diode.
 
