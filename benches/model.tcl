@@ -20,17 +20,21 @@ set root [pwd]
 set folder $env(SIGNOFF_DIR)
 source [file join $root benches model_parameters.tcl]
 
+proc read_text {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 # Write ngspice's start-up file for the kit
 # The kit's own file loads the OSDI models. One thread keeps each run on one core.
 proc write_spiceinit {} {
     global env root folder
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    if {![file readable $kit]} {
-        fail "cannot read $kit"
-    }
-    set channel [open $kit r]
-    set text [read $channel]
-    close $channel
+    set text [read_text [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]]
     set channel [open [file join $folder .spiceinit] w]
     puts $channel "set num_threads=1"
     puts $channel "set numdgt=10"
@@ -42,13 +46,7 @@ proc write_spiceinit {} {
 # Copy a deck with its includes written out, and $ROOT put in
 proc expand {path} {
     global root
-    set full [file join $root $path]
-    if {![file readable $full]} {
-        fail "cannot read $full"
-    }
-    set channel [open $full r]
-    set lines [split [read $channel] "\n"]
-    close $channel
+    set lines [split [read_text [file join $root $path]] "\n"]
     set text ""
     foreach line $lines {
         if {[regexp -nocase {^\.include\s+"?([^"\s]+)"?\s*$} $line -> included]} {
@@ -78,9 +76,7 @@ proc simulate {deck} {
     set env(PDK) ihp-sg13g2
     set log [file join $folder $name.log]
     set code [catch {exec sh -c "cd '$folder' && ngspice -b '$path'" >$log 2>@1} message]
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
+    set output [read_text $log]
     if {$code} {
         fail "$deck failed, see $log: $message"
     }

@@ -52,6 +52,7 @@ module channel #(
     real dt;
     real cf;
     real q_lit, q_dark;
+    real q_top;
     real error_lit, error_dark;
     real vint, vdvcm;
     real outp, outn;
@@ -126,8 +127,9 @@ module channel #(
         end
 
         // Clip at the op-amp's swing
-        if (q_lit > (vdda - TOP_V - vcm - RESET_V) * cf) q_lit = (vdda - TOP_V - vcm - RESET_V) * cf;
-        if (q_dark > (vdda - TOP_V - vcm - RESET_V) * cf) q_dark = (vdda - TOP_V - vcm - RESET_V) * cf;
+        q_top = (vdda - TOP_V - vcm - RESET_V) * cf;
+        if (q_lit > q_top) q_lit = q_top;
+        if (q_dark > q_top) q_dark = q_top;
         vint = vcm + RESET_V + q_lit / cf;
         vdvcm = vcm + RESET_V + q_dark / cf;
 
