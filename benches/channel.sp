@@ -42,18 +42,61 @@ if (qa > 1) or (qd > 1)
 end
 let idd = -(qa + qd) / 138u * 1000
 
-* find the largest gate-source voltage of the level-shifter outputs, switches and output devices
-* Only nets that the drawn core keeps under their schematic names are probed inside it.
-let vgs = vecmax(abs(v(xchannel.xlsintegrate.na)))
-let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xlsintegrate.na))))
-let vgs = max(vgs, vecmax(abs(v(vdda) - v(xchannel.xlsintegrate.nb))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.reset) - v(xchannel.xcore.vint))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.resetb) - v(xchannel.xcore.vint))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.integrate) - v(vcm))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.integrateb) - v(pd_lit))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.track) - v(xchannel.xhold.holdn))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.trackb) - v(xchannel.xhold.xsiden.swin))))
-let vgs = max(vgs, vecmax(abs(v(xchannel.vbn))))
+* find the largest gate-source voltage and the device that sees it
+* The integrate shifter stands for all six, which are the same cell. Only nets that
+* the drawn core keeps under their schematic names are probed inside it.
+let vgs = 0
+set vgs_at = "none"
+let case = vecmax(v(xchannel.xlsintegrate.na))
+if case > vgs
+  let vgs = case
+  set vgs_at = "xlsintegrate.xn3, gate na above vssa"
+end
+let case = vecmax(v(vdda) - v(xchannel.xlsintegrate.na))
+if case > vgs
+  let vgs = case
+  set vgs_at = "xlsintegrate.xp3, gate na below vdda"
+end
+let case = vecmax(v(xchannel.xlsintegrate.nb))
+if case > vgs
+  let vgs = case
+  set vgs_at = "xlsintegrate.xn4, gate nb above vssa"
+end
+let case = vecmax(v(vdda) - v(xchannel.xlsintegrate.nb))
+if case > vgs
+  let vgs = case
+  set vgs_at = "xlsintegrate.xp4, gate nb below vdda"
+end
+let case = vecmax(abs(v(xchannel.reset) - v(xchannel.xcore.vint)))
+if case > vgs
+  let vgs = case
+  set vgs_at = "reset switch, gate reset against vint"
+end
+let case = vecmax(abs(v(xchannel.integrate) - v(vcm)))
+if case > vgs
+  let vgs = case
+  set vgs_at = "steering switch, gate integrate against vcm"
+end
+let case = vecmax(abs(v(xchannel.integrateb) - v(pd_lit)))
+if case > vgs
+  let vgs = case
+  set vgs_at = "diode park switch, gate integrateb against pd_lit"
+end
+let case = vecmax(abs(v(xchannel.track) - v(xchannel.xhold.holdn)))
+if case > vgs
+  let vgs = case
+  set vgs_at = "N hold switch, gate track against holdn"
+end
+let case = vecmax(abs(v(xchannel.trackb) - v(xchannel.xhold.xsiden.swin)))
+if case > vgs
+  let vgs = case
+  set vgs_at = "N hold switch PMOS, gate trackb against its input"
+end
+let case = vecmax(abs(v(xchannel.vbn)))
+if case > vgs
+  let vgs = case
+  set vgs_at = "tail sources, gate vbn"
+end
 
 * and the largest drain-source voltage of the same devices
 let vds = vecmax(abs(v(xchannel.integrate)))
@@ -71,6 +114,7 @@ let vds = max(vds, vecmax(abs(v(xchannel.xcore.vint))))
 
 echo "vdiff_fs_v = $&vfs"
 echo "max_gate_source_v = $&vgs"
+echo "largest gate-source voltage at $vgs_at"
 echo "max_drain_source_v = $&vds"
 echo "idd_ma = $&idd"
 .endc

@@ -12,6 +12,12 @@ xn2 nb dvdd in vssa sg13_hv_nmos w=12u l=0.6u ng=4    $ twice xn1 for its source
 xp1 na nb vdda vdda sg13_hv_pmos w=0.5u l=2u           $ long and narrow so the pull-downs win at 3.6 V
 xp2 nb na vdda vdda sg13_hv_pmos w=0.5u l=2u           $ same as xp1
 
+* Keeper on na
+* When in falls, xn1 turns off and pushes its channel charge into na while xp1 is still
+* off, which took na 0.32 V below vssa and put 3.92 V on the gate of xp3 at ff and -40 C.
+* xk holds na low until xn2 has pulled nb down, and then hands over to xp1.
+xk na nb vssa vssa sg13_hv_nmos w=2u l=0.6u            $ 4u gave no less undershoot and a slower fall
+
 * Output drivers
 * The NMOS is sized up against the PMOS so that the late pull-up edge of the latch is
 * seen early, which keeps the rise and fall delays of out within about 1 ns.
