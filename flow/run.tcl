@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set stages {synth floorplan place cts route finish}
 set corners {slow fast}
+set supplies {slow 1.08 fast 1.32}
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -71,19 +72,55 @@ proc worst_slacks {path} {
     return $worst
 }
 
-# Print the three figures
-proc figures {route_metrics slack_report} {
+# Read the current drawn from dvdd at each corner, and the largest of them
+# Each corner's power is divided by the supply of its Liberty file.
+proc corner_currents {path} {
+    global corners supplies
+    set currents [dict create]
+    foreach line [split [read_text $path] \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^(\S+) power (\S+)$} $line -> corner value]
+                || ![string is double -strict $value]
+                || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]
+                || $value < 0} {
+            error "$path has an unreadable line '$line'"
+        }
+        if {$corner ni $corners} {
+            error "$path names an unknown corner '$corner'"
+        }
+        if {[dict exists $currents $corner]} {
+            error "$path gives the power twice at $corner"
+        }
+        dict set currents $corner [expr {$value / [dict get $supplies $corner]}]
+    }
+    foreach corner $corners {
+        if {![dict exists $currents $corner]} {
+            error "$path has no power at $corner"
+        }
+    }
+    return $currents
+}
+
+# Print the figures
+proc figures {route_metrics slack_report power_report} {
+    global corners
     set violations [route_violations $route_metrics]
     lassign [worst_slacks $slack_report] setup hold
+    set currents [corner_currents $power_report]
     puts "route_violations = $violations"
     puts [format "setup_slack_ns = %.4f" $setup]
     puts [format "hold_slack_ns = %.4f" $hold]
+    foreach corner $corners {
+        puts [format "dvdd_current_%s_ua = %.4f" $corner [expr {[dict get $currents $corner] * 1e6}]]
+    }
+    puts [format "dvdd_current_ua = %.4f" [expr {[tcl::mathfunc::max {*}[dict values $currents]] * 1e6}]]
 }
 
 # Read the two files of a finished run from a folder given as the argument
 if {$argc == 1} {
     set folder [lindex $argv 0]
-    if {[catch {figures [file join $folder 5_2_route.json] [file join $folder 6_corner_slack.rpt]} message]} {
+    if {[catch {figures [file join $folder 5_2_route.json] [file join $folder 6_corner_slack.rpt] \
+            [file join $folder 6_corner_power.rpt]} message]} {
         fail $message
     }
     exit 0
@@ -121,6 +158,7 @@ puts "flow finished in [expr {([clock seconds] - $start) / 60}] min"
 
 set logs [file join $work logs ihp-sg13g2 sequencer base]
 set reports [file join $work reports ihp-sg13g2 sequencer base]
-if {[catch {figures [file join $logs 5_2_route.json] [file join $reports 6_corner_slack.rpt]} message]} {
+if {[catch {figures [file join $logs 5_2_route.json] [file join $reports 6_corner_slack.rpt] \
+        [file join $reports 6_corner_power.rpt]} message]} {
     fail $message
 }

@@ -32,6 +32,29 @@ test fast-corner-first {fast setup and slow hold are the worst when the fast cor
     list $code [figure $output route_violations] [figure $output setup_slack_ns] [figure $output hold_slack_ns]
 } -result {0 0 12.5000 0.0500}
 
+test known-current {power over each corner's supply, 10.8 uW at 1.08 V slow and 6.6 uW at 1.32 V fast, with slow the larger} -body {
+    lassign [flow_figures flow_known] code output
+    list $code [figure $output dvdd_current_slow_ua] [figure $output dvdd_current_fast_ua] [figure $output dvdd_current_ua]
+} -result {0 10.0000 5.0000 10.0000}
+
+test fast-current-first {the fast corner's current is the larger when it comes first} -body {
+    lassign [flow_figures flow_fast_first] code output
+    list $code [figure $output dvdd_current_slow_ua] [figure $output dvdd_current_fast_ua] [figure $output dvdd_current_ua]
+} -result {0 5.0000 20.0000 20.0000}
+
+test no-power-report {a run without its power report fails} -body {
+    lassign [flow_figures flow_no_power] code output
+    list $code [figure $output dvdd_current_ua]
+} -result {1 {}}
+
+test garbled-power {a power with a unit after it fails} -body {
+    lindex [flow_figures flow_garbled_power] 0
+} -result 1
+
+test power-at-one-corner {a power report without the fast corner fails} -body {
+    lindex [flow_figures flow_power_one_corner] 0
+} -result 1
+
 test no-hold-at-fast {a report without the fast corner's hold slack fails} -body {
     lassign [flow_figures flow_no_hold] code output
     list $code [figure $output hold_slack_ns]
