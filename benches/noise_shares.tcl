@@ -4,8 +4,16 @@
 # full-scale Vdiff of the specification, 125 nA for 128 us on 32 pF
 set full_scale_v 1.0
 
+# Fail a cross-check that strays more than this fraction from its kT C terms.
+# The checks stop at the switch edge while the kT C terms take the switch's whole
+# band, and the reset check counts the op-amp's noise too, so they agree only to
+# about 25%. A wrong capacitor, a lost move (a factor of sqrt 2) or a lost
+# integrator still shows.
+set tolerance 0.3
+
 # share names, matched in this order against the instance path of each contribution
 set groups {
+    integrator_flicker   {\.xamp[ar]\..*(flicker|1/f)}
     flicker              {flicker|1/f}
     integrator_opamps    {\.xampa\.|\.xampr\.}
     integrator_switches  {\.xarraya\.|\.xarrayr\.}
@@ -67,14 +75,55 @@ puts stderr "noise_shares: reading $folder"
 set totals [read_pairs [file join $folder noise_totals.txt] 1]
 set log [read_pairs [file join $folder run.log] 0]
 
-# Take the sampled kT/C terms from the log, each in uV rms of Vdiff
+# Take the sampled terms from the log, each in uV rms of Vdiff
+set moves {steer_open_park_leaves steer_open_diode_joins steer_close_diode_leaves steer_close_park_joins}
 set sampled {}
-foreach term {reset steering} {
-    set value [log_figure $log ${term}_ktc_uv]
+foreach term [concat reset_ktc $moves frozen_diode frozen_park] {
+    set value [log_figure $log ${term}_uv]
     if {!($value >= 0)} {
-        fail "${term}_ktc_uv is $value"
+        fail "${term}_uv is $value"
     }
-    lappend sampled $term $value
+    set figure($term) $value
+}
+foreach term {reset_check steer_diode_joins_check steer_park_joins_check steer_diode_leaves_check steer_park_leaves_check} {
+    set value [log_figure $log ${term}_uv]
+    if {!($value > 0)} {
+        fail "${term}_uv is $value"
+    }
+    set figure($term) $value
+}
+foreach gain {window frame} {
+    set value [log_figure $log flicker_gain_$gain]
+    if {!($value >= 1)} {
+        fail "flicker_gain_$gain is $value, below the unity gain of a follower"
+    }
+    set flicker_gain($gain) $value
+}
+
+# Compare each kT C term with .noise of its own node up to the switch edge
+proc cross_check {name check expected} {
+    global tolerance
+    puts stderr "noise_shares: $name check [format %.4g $check] uV against [format %.4g $expected] uV"
+    if {abs($check - $expected) > $tolerance * $expected} {
+        fail "$name check reads [format %.4g $check] uV against [format %.4g $expected] uV, more than [expr {round($tolerance * 100)}]% apart"
+    }
+}
+cross_check reset $figure(reset_check) $figure(reset_ktc)
+cross_check "diode joining" $figure(steer_diode_joins_check) $figure(steer_open_diode_joins)
+cross_check "parking capacitor joining" $figure(steer_park_joins_check) $figure(steer_close_park_joins)
+
+# Check a leaving capacitor's plate against its kT C and frozen op-amp noise together.
+# The plate reads lower, because the summing node's noise holds the switch's own
+# noise in opposite phase, so only an excess fails.
+foreach {name check move frozen} {
+    "diode leaving" steer_diode_leaves_check steer_close_diode_leaves frozen_diode
+    "parking capacitor leaving" steer_park_leaves_check steer_open_park_leaves frozen_park
+} {
+    set expected [expr {hypot($figure($move), $figure($frozen))}]
+    puts stderr "noise_shares: $name check [format %.4g $figure($check)] uV against at most [format %.4g $expected] uV"
+    if {$figure($check) > (1 + $tolerance) * $expected} {
+        fail "$name check reads [format %.4g $figure($check)] uV, more than [expr {round($tolerance * 100)}]% above the [format %.4g $expected] uV counted"
+    }
 }
 
 # Keep the output contributions. A device's own total is dropped where its
@@ -135,15 +184,31 @@ if {$total <= 0 || abs($sum - $total) > 0.01 * $total} {
     fail "contributions add up to $sum V2, not to the total $total V2"
 }
 
+# Scale the integrator op-amps' flicker to the frame. .noise sees it at the window's
+# noise gain, but the slow op-amp noise is frozen once more on each capacitor that
+# leaves the summing node, so over a frame it reaches vint at 1 + (Cd + Cpark) / Cf.
+set flicker_scale [expr {($flicker_gain(frame) / $flicker_gain(window)) ** 2}]
+puts stderr "noise_shares: integrator flicker scaled by [format %.4g $flicker_scale] in power"
+set window_power [expr {$total + ($flicker_scale - 1) * $power(integrator_flicker)}]
+set power(integrator_flicker) [expr {$flicker_scale * $power(integrator_flicker)}]
+
 # Print each share and the dynamic range.
 set sampled_power 0.0
-foreach {term value} $sampled {
-    puts "share_${term}_uv = [format %.4g $value]"
-    set sampled_power [expr {$sampled_power + ($value * 1e-6) ** 2}]
+foreach term [concat reset_ktc $moves] {
+    puts "share_[string map {_ktc {}} $term]_uv = [format %.4g $figure($term)]"
+    set sampled_power [expr {$sampled_power + ($figure($term) * 1e-6) ** 2}]
 }
+set frozen_uv [expr {hypot($figure(frozen_diode), $figure(frozen_park))}]
+puts "share_frozen_opamp_uv = [format %.4g $frozen_uv]"
+set sampled_power [expr {$sampled_power + ($frozen_uv * 1e-6) ** 2}]
+set steering_power [expr {($frozen_uv * 1e-6) ** 2}]
+foreach move $moves {
+    set steering_power [expr {$steering_power + ($figure($move) * 1e-6) ** 2}]
+}
+puts "share_steering_uv = [format %.4g [expr {sqrt($steering_power) * 1e6}]]"
 foreach share [concat [dict keys $groups] other] {
     puts "share_${share}_uv = [format %.4g [expr {sqrt($power($share)) * 1e6}]]"
 }
-set noise_v [expr {sqrt($total + $sampled_power)}]
+set noise_v [expr {sqrt($window_power + $sampled_power)}]
 puts "noise_uv = [format %.4g [expr {$noise_v * 1e6}]]"
 puts "dr_db = [format %.3f [expr {20 * log10($full_scale_v / $noise_v)}]]"
