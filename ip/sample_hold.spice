@@ -17,7 +17,7 @@ xbn holdn outn outn vbn vbp vbcn vbcp vdda vssa ota_p
 .subckt hold_side in hold out track trackb vdda vssa
 
 * input resistor
-XR1 in rmid vssa rppd w=1u l=97u b=0 ; half of 50 kOhm, which with 8 pF sets the 0.4 us noise band
+XR1 in rmid vssa rppd w=1u l=97u b=0 ; half of 50 kOhm, which with 16 pF sets the 0.8 us noise band
 XR2 rmid swin vssa rppd w=1u l=97u b=0 ; second half, so the bar folds beside the capacitor
 
 * switch
@@ -25,10 +25,14 @@ XN swin track hold vssa sg13_hv_nmos w=1u l=0.6u ; L for vdda on the gate, Ron w
 XP swin trackb hold vdda sg13_hv_pmos w=1u l=0.5u ; narrow, its drain leaks about 11 pA per um at ff, 125 C and 0.9 V
 
 * hold capacitor
-XCH1 hold vssa cap_cmim w=36.5u l=36.5u ; one of four 2 pF units, same on both sides
-XCH2 hold vssa cap_cmim w=36.5u l=36.5u ; one of four 2 pF units
-XCH3 hold vssa cap_cmim w=36.5u l=36.5u ; one of four 2 pF units
-XCH4 hold vssa cap_cmim w=36.5u l=36.5u ; one of four 2 pF units
+XCH1 hold vssa cap_cmim w=36.5u l=36.5u ; one of eight 2 pF units, 16 pF with 50 kOhm halves the S2D and hold noise band
+XCH2 hold vssa cap_cmim w=36.5u l=36.5u
+XCH3 hold vssa cap_cmim w=36.5u l=36.5u
+XCH4 hold vssa cap_cmim w=36.5u l=36.5u
+XCH5 hold vssa cap_cmim w=36.5u l=36.5u
+XCH6 hold vssa cap_cmim w=36.5u l=36.5u
+XCH7 hold vssa cap_cmim w=36.5u l=36.5u
+XCH8 hold vssa cap_cmim w=36.5u l=36.5u
 
 * buffer output capacitor
 XCO1 out vssa cap_cmim w=57.7u l=57.7u ; half of the 10 pF that band-limits the buffer noise
