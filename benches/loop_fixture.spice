@@ -86,7 +86,7 @@ xnetwork outp mid outn 0 s2d_network
 
 * hold block in track, both buffer loops opened at the op-amp outputs
 xsidep outp holdp out_p track trackb vdda 0 hold_side
-xbufp holdp out_p amp_out_p vbn vbp vbcn vbcp vdda 0 ota_n
+xbufp holdp out_p amp_out_p vbn vbp vbcn vbcp vdda 0 ota_hold_n
 vpbufp out_p amp_out_p dc 0 ac {vi4}
 ipbufp 0 amp_out_p dc 0 ac {ii4}
 xsiden outn holdn out_n track trackb vdda 0 hold_side

@@ -4,7 +4,7 @@
 
 * P side, NMOS-input buffer for inputs of 1.5 to 2.35 V
 xsidep inp holdp outp track trackb vdda vssa hold_side
-xbp holdp outp outp vbn vbp vbcn vbcp vdda vssa ota_n
+xbp holdp outp outp vbn vbp vbcn vbcp vdda vssa ota_hold_n
 
 * N side, PMOS-input buffer for inputs of 0.9 to 1.85 V
 xsiden inn holdn outn track trackb vdda vssa hold_side
