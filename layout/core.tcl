@@ -144,28 +144,29 @@ proc opamp_pin {cell net x y xflip yflip} {
 
 source [file join $layout_dir array.tcl]
 
-# Switch columns: name, NMOS gate, PMOS gate, finger width, fingers, and
-# the nets of the diffusion bars from the outer edge inward
+# Switch columns: name, gate, finger width, fingers, and the nets of the
+# diffusion bars from the outer edge inward
 set switch_columns {
-    park3  en3b       en3        2 1 {bank3 vcm}
-    park2  en2b       en2        2 1 {bank2 vcm}
-    park1  en1b       en1        2 1 {bank1 vcm}
-    park0  vssa       vdda       2 1 {bank0 vcm}
-    ppark  integrate  integrateb 2 1 {park vcm}
-    dpark  integrateb integrate  2 1 {pd vcm}
-    steer  integrate  integrateb 8 2 {pd sum pd}
-    psteer integrateb integrate  8 1 {park sum}
-    rst    reset      resetb     4 1 {out sum}
-    sel0   vdda       vssa       8 1 {bank0 sum}
-    sel1   en1        en1b       8 1 {bank1 sum}
-    sel2   en2        en2b       8 1 {bank2 sum}
-    sel3   en3        en3b       8 1 {bank3 sum}
+    park3  en3b       3   1 {bank3 vcm}
+    park2  en2b       3   1 {bank2 vcm}
+    park1  en1b       3   1 {bank1 vcm}
+    park0  vssa       3   1 {bank0 vcm}
+    ppark  integrate  3   1 {park vcm}
+    dpark  integrateb 3   1 {pd vcm}
+    steer  integrate  7.5 4 {pd sum pd sum pd}
+    psteer integrateb 5   2 {park sum park}
+    rst    reset      5   1 {out sum}
+    sel0   vdda       5   2 {bank0 sum bank0}
+    sel1   en1        5   2 {bank1 sum bank1}
+    sel2   en2        5   2 {bank2 sum bank2}
+    sel3   en3        5   2 {bank3 sum bank3}
 }
 
-set switch_plines {vdda vssa integrate integrateb resetb en1 en1b en2 en2b en3 en3b}
+# The block has no PMOS. Its one line over the band is vssa, which feeds the
+# plate that ties the array's ring.
+set switch_plines {vssa}
 set switch_band 9.2
 set nmos_l 0.6
-set pmos_l 0.5
 
 proc switch_track {net} {
     set index [lsearch $::switch_tracks $net]
@@ -175,7 +176,7 @@ proc switch_track {net} {
 
 proc switch_pline {net} {
     set index [lsearch $::switch_plines $net]
-    if {$index < 0} {error "switch block has no PMOS gate line $net"}
+    if {$index < 0} {error "switch block has no line $net"}
     return [expr {21.0 + 0.9 * $index}]
 }
 
@@ -194,8 +195,8 @@ proc switch_column_u {} {
     set u 23.5
     set previous 0
     set positions {}
-    foreach {name ngate pgate w nf nets} $::switch_columns {
-        set half [expr {$nf == 1 ? 0.64 : 1.13}]
+    foreach {name gate w nf nets} $::switch_columns {
+        set half [expr {0.49 * $nf + 0.15}]
         if {$previous > 0} {set u [expr {$u + $previous + $half + 1.52}]}
         set previous $half
         lappend positions $u
@@ -203,26 +204,23 @@ proc switch_column_u {} {
     return $positions
 }
 
-# Draw a switch block. NMOS sit under the band of analog tracks and PMOS
-# over it. NMOS gates drop to the control bus, PMOS gates rise to their
-# own lines, which Metal4 links at the outer edge feed from the bus. The
-# local origin lies at the outer edge on the NMOS diffusion tops.
+# Draw a switch block. NMOS sit under the band of analog tracks and their
+# gates drop to the control bus. The local origin lies at the outer edge on
+# the diffusion tops.
 proc switch_block {prefix bus tops exits} {
     set band $::switch_band
 
     # place columns and diffusion bars
     set spans [dict create]
     set columns {}
-    foreach {name ngate pgate w nf nets} $::switch_columns u [switch_column_u] {
-        lappend columns [list $u $ngate $pgate $w $nf]
+    foreach {name gate w nf nets} $::switch_columns u [switch_column_u] {
+        lappend columns [list $u $gate $w $nf]
         transistor ${prefix}_${name}n n $w $::nmos_l $nf $u 0 -1
-        transistor ${prefix}_${name}p p $w $::pmos_l $nf $u $band 1
         for {set i 0} {$i <= $nf} {incr i} {
-            set nmos_offset [expr {($i - $nf / 2.0) * ($::nmos_l + 0.38)}]
-            set pmos_offset [expr {($i - $nf / 2.0) * ($::pmos_l + 0.38)}]
-            set left [expr {$u + min($nmos_offset, $pmos_offset) - 0.1}]
-            set right [expr {$u + max($nmos_offset, $pmos_offset) + 0.1}]
-            lrect metal2 $left -1.0 $right [expr {$band + 1.0}]
+            set offset [expr {($i - $nf / 2.0) * ($::nmos_l + 0.38)}]
+            set left [expr {$u + $offset - 0.12}]
+            set right [expr {$u + $offset + 0.12}]
+            lrect metal2 $left -1.0 $right [expr {$band - 0.5}]
             set net [lindex $nets $i]
             set x [expr {($left + $right) / 2.0}]
             set v [switch_track $net]
@@ -256,14 +254,12 @@ proc switch_block {prefix bus tops exits} {
 
     # run the gate stubs
     foreach column $columns {
-        lassign $column u ngate pgate w nf
+        lassign $column u gate w nf
         set nmos_pads {}
-        set pmos_pads {}
         for {set g 0} {$g < $nf} {incr g} {
             lappend nmos_pads [expr {$u + ($g - ($nf - 1) / 2.0) * ($::nmos_l + 0.38)}]
-            lappend pmos_pads [expr {$u + ($g - ($nf - 1) / 2.0) * ($::pmos_l + 0.38)}]
         }
-        set bus_y [dict get $bus $ngate]
+        set bus_y [dict get $bus $gate]
         set nmos_bottom [expr {-$w - 0.3}]
         if {$nf > 1} {
             set nmos_bottom [expr {-$w - 0.95}]
@@ -274,47 +270,29 @@ proc switch_block {prefix bus tops exits} {
         }
         vwire metal2 [tx $u] [expr {$bus_y - 0.2}] [ty $nmos_bottom] 0.38
         stack [tx $u] $bus_y 2 3
-
-        set pmos_top [expr {$band + $w + 0.3}]
-        if {$nf > 1} {
-            set pmos_top [expr {$band + $w + 0.95}]
-            lrect metal2 [expr {[lindex $pmos_pads 0] - 0.14}] [expr {$pmos_top - 0.3}] [expr {[lindex $pmos_pads end] + 0.14}] $pmos_top
-        }
-        foreach x $pmos_pads {
-            lrect metal2 [expr {$x - 0.14}] [expr {$band + $w + 0.1}] [expr {$x + 0.14}] $pmos_top
-        }
-        set v [switch_pline $pgate]
-        lvwire metal2 $u [expr {$pmos_top - 0.1}] [expr {$v + 0.2}] 0.28
-        lstack $u $v 2 3
     }
 
-    # tie substrate and n-well
+    # tie the substrate
     set tap_left [expr {$first - 1.2}]
     set tap_right [expr {$last + 1.2}]
     lrect hvpsd $tap_left -10.5 $tap_right -9.5
     lrect hvpsc [expr {$tap_left + 0.07}] -10.43 [expr {$tap_right - 0.07}] -9.57
     lrect metal1 $tap_left -10.43 $tap_right -9.57
-    lrect hvnsd $tap_left 18.7 $tap_right 19.7
-    lrect hvnsc [expr {$tap_left + 0.07}] 18.77 [expr {$tap_right - 0.07}] 19.63
-    lrect metal1 $tap_left 18.77 $tap_right 19.63
-    lrect nwell [expr {$tap_left - 0.62}] [expr {$band - 0.62}] [expr {$tap_right + 0.62}] 20.4
     set substrate_y [dict get $bus vssa]
-    set well_v [switch_pline vdda]
     for {set i 1} {$i < [llength $columns]} {incr i 2} {
         set x [expr {([lindex $columns $i-1 0] + [lindex $columns $i 0]) / 2.0}]
         lstack $x -10.0 1 2
         vwire metal2 [tx $x] [expr {$substrate_y - 0.2}] [ty -10.0] 0.3
         stack [tx $x] $substrate_y 2 3
-        lstack $x 19.2 1 2
-        lvwire metal2 $x 19.2 [expr {$well_v + 0.2}] 0.3
-        lstack $x $well_v 2 3
     }
 
-    # link the PMOS gate lines to the bus
+    # link the lines over the band to the bus
+    set plate1 [expr {[switch_downlink [lindex $::switch_downlinks 0]] - 0.7}]
+    set plate2 [expr {[switch_downlink [lindex $::switch_downlinks end]] + 0.7}]
     foreach net $::switch_plines {
         set v [switch_pline $net]
         set link_u [switch_link $net]
-        lhwire metal3 $v [expr {$link_u - 0.25}] [expr {$last + 0.5}] 0.4
+        lhwire metal3 $v [expr {$link_u - 0.25}] $plate2 0.4
         lstack $link_u $v 3 4
         set bus_y [dict get $bus $net]
         stack [tx $link_u] $bus_y 3 4
@@ -327,12 +305,9 @@ proc switch_block {prefix bus tops exits} {
     vwire metal4 [tx $link_u] $bus_y [ty [switch_track vcm]] 0.4
 
     # drop the down-links from the array
-    # A vssa plate on Metal4 shields the PMOS gate lines where they cross.
-    set shield1 [expr {[switch_downlink [lindex $::switch_downlinks 0]] - 0.7}]
-    set shield2 [expr {[switch_downlink [lindex $::switch_downlinks end]] + 0.7}]
-    lrect metal4 $shield1 [expr {[switch_pline [lindex $::switch_plines 0]] - 0.45}] \
-        $shield2 [expr {[switch_pline [lindex $::switch_plines end]] + 0.45}]
-    lstack [expr {($shield1 + $shield2) / 2.0}] [switch_pline vssa] 3 4
+    # A vssa plate on Metal4 under them takes the array's ring to the vssa line.
+    lrect metal4 $plate1 [expr {[switch_pline vssa] - 0.45}] $plate2 [expr {[switch_pline vssa] + 0.45}]
+    lstack [expr {($plate1 + $plate2) / 2.0}] [switch_pline vssa] 3 4
     foreach net $::switch_downlinks {
         set down_u [switch_downlink $net]
         set v [switch_track $net]
@@ -547,8 +522,9 @@ foreach {integrator facing} {active 1 replica -1} {
     set ring_v [expr {$side_start - $block_y}]
     lvwire metal3 $side_ground $ring_v [expr {$array_y - 2.2 - $block_y}] 0.6
     lstack $side_ground $ring_v 3 4
-    lvwire metal4 $side_ground 29.95 $ring_v 0.5
-    lrect metal4 [expr {[switch_downlink vcm] + 0.5}] 29.95 [expr {$side_ground + 0.25}] 30.45
+    set plate_v [switch_pline vssa]
+    lvwire metal4 $side_ground [expr {$plate_v - 0.45}] $ring_v 0.5
+    lrect metal4 [expr {[switch_downlink vcm] + 0.5}] [expr {$plate_v - 0.45}] [expr {$side_ground + 0.25}] [expr {$plate_v + 0.45}]
 
     # feed the op-amp's bias
     set index 0
