@@ -5,6 +5,11 @@
 
 .include benches/core_fixture.spice
 
+* solve with the sparse solver
+* With KLU both integrator outputs ramp by about 1.35 uV/us at ss and -40 C with
+* no current in either summing node, which this bench would read as 12 pA of leak.
+.option sparse
+
 * extra current into the replica's diode pin, off in the first two runs
 * ngspice's mismatch does not vary junction leakage, so the bench applies the
 * difference itself. The pin is joined to the replica's summing node for the
