@@ -6,8 +6,9 @@
 .include benches/core_fixture.spice
 
 * solve with the sparse solver
-* With KLU both integrator outputs ramp by about 1.35 uV/us at ss and -40 C with
-* no current in either summing node, which this bench would read as 12 pA of leak.
+* With KLU, both integrator outputs of the extracted core ramped by 1.35 uV/us
+* through this bench's dark frame at ss_3v0_m40c, which it read as 12 pA of leak.
+* The sparse solver reads 0.013 pA there, and the integrator alone 0.015 pA.
 .option sparse
 
 * extra current into the replica's diode pin, off in the first two runs
