@@ -50,7 +50,7 @@ echo "flicker_gain_frame = $&frame_gain"
 let cin = (ac1.window_gain - 1) * cf - cdiode
 let cin_pf = cin * 1e12
 echo "summing_node_cin_pf = $&cin_pf"
-if (cin < 0) | (cin > 10p)
+if (cin < 0) or (cin > 10p)
   echo "error: the summing node's own capacitance is outside 0 to 10 pF"
   quit 1
 end
