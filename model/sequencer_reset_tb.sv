@@ -63,7 +63,7 @@ module sequencer_reset_tb;
         $display("rst_n released at %0.1f us", $realtime / 1000.0);
         inspect("rst_n just released");
         #200;
-        clock_cycles(60, "after release");
+        clock_cycles(64, "after release");
 
         // Assert rst_n in the middle of a frame, clock stopped, then release again
         #100 rst_n = 1'b0;

@@ -7,7 +7,7 @@ module sequencer_tb;
     localparam int  RESET_CYCLES  = 4;
     localparam int  SETTLE_CYCLES = 1;
     localparam int  TRACK_CYCLES  = 8;
-    localparam int  STOP_CYCLES   = 4;
+    localparam int  STOP_CYCLES   = 8;
     localparam int  GAP_CYCLES    = 1;
     localparam int  VALID_DELAY   = 2;
     localparam real CYCLE_NS      = 1000.0;

@@ -16,7 +16,7 @@ module sequencer (
 
     localparam logic [7:0] RESET_CYCLES  = 8'd4;
     localparam logic [7:0] SETTLE_CYCLES = 8'd1;
-    localparam logic [7:0] STOP_CYCLES   = 8'd4;
+    localparam logic [7:0] STOP_CYCLES   = 8'd8;
     localparam logic [7:0] TRACK_CYCLES  = 8'd8;
 
     logic [1:0] release_sync;
