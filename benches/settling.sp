@@ -9,9 +9,11 @@
 ilit pd_lit 0 {1u + 0}
 
 .control
-echo "Running one frame and the next reset and window, 48 us"
+let stop_time = sample_edge + 12.5u
+let stop_us = stop_time * 1e6
+echo "Running one frame and the next reset and window, $&stop_us us"
 save v(out_p) v(out_n) v(outp) v(outn) v(track_lv)
-tran 10n 48u
+tran 10n $&stop_time
 
 * find the sample edge on the track line
 let tedge = 1e99
@@ -33,7 +35,7 @@ if t_late > next_track
   quit 1
 end
 
-* read the inputs at the edge and the outputs 2 us and 10 us after it
+* read the hold inputs at the edge and the outputs 2 us and 10 us after it
 let in_p = 1e99
 let in_n = 1e99
 let early_p = 1e99
@@ -51,14 +53,19 @@ if (in_p > 1e98) or (in_n > 1e98) or (early_p > 1e98) or (early_n > 1e98) or (la
   quit 1
 end
 
-let error_mv = 1e3 * max(abs(early_p - late_p), abs(early_n - late_n))
-let held_p_error_mv = 1e3 * (late_p - in_p)
-let held_n_error_mv = 1e3 * (late_n - in_n)
-echo "error_mv = $&error_mv"
-echo "held_p_v = $&late_p"
-echo "held_n_v = $&late_n"
+* judge the early read against the late one and against the hold input at the edge
+let drift_mv = 1e3 * max(abs(early_p - late_p), abs(early_n - late_n))
+let held_p_error_mv = 1e3 * (early_p - in_p)
+let held_n_error_mv = 1e3 * (early_n - in_n)
+let input_error_mv = max(abs(held_p_error_mv), abs(held_n_error_mv))
+let error_mv = max(drift_mv, input_error_mv)
+echo "held_p_v = $&early_p"
+echo "held_n_v = $&early_n"
 echo "held_p_error_mv = $&held_p_error_mv"
 echo "held_n_error_mv = $&held_n_error_mv"
+echo "drift_mv = $&drift_mv"
+echo "input_error_mv = $&input_error_mv"
+echo "error_mv = $&error_mv"
 .endc
 
 .end
