@@ -11,7 +11,7 @@ save v(xchannel.integrate) v(xchannel.integrateb) v(xchannel.reset) v(xchannel.r
 save v(xchannel.xlsintegrate.na) v(xchannel.xlsintegrate.nb) v(integrate_lv) v(vcm) v(pd_lit)
 save v(xchannel.xcore.vint) v(xchannel.outp) v(xchannel.outn) v(xchannel.vbn)
 save v(xchannel.xhold.holdn) v(xchannel.xhold.xsiden.swin)
-tran 50n 290u
+tran 50n 298u
 let vdiff = v(out_p) - v(out_n)
 
 * read Vdiff at the first valid edge
@@ -31,7 +31,7 @@ if tframe > 1
   echo "error: second frame never started"
   quit 1
 end
-let tend = tframe + 138u
+let tend = tframe + 142u
 let qa = 1e99
 let qd = 1e99
 meas tran qa integ i(vvdda) from=$&tframe to=$&tend
@@ -40,7 +40,7 @@ if (qa > 1) or (qd > 1)
   echo "error: supply integral failed"
   quit 1
 end
-let idd = -(qa + qd) / 138u * 1000
+let idd = -(qa + qd) / 142u * 1000
 
 * find the largest gate-source voltage of the level-shifter outputs, switches and output devices
 * Only nets that the drawn core keeps under their schematic names are probed inside it.

@@ -9,20 +9,24 @@
 ilit pd_lit 0 {125n + 0}
 
 * step the dark current from 0 to 5 nA inside the second frame's reset phase
-idarklit pd_lit 0 pwl(0 0 150.4u 0 150.6u {5n + 0})
-idark pd_dark 0 pwl(0 0 150.4u 0 150.6u {5n + 0})
+.param dark_at = {frame_start + frame + 1.9u}
+.csparam dark_at = {dark_at}
+idarklit pd_lit 0 pwl(0 0 {dark_at} 0 {dark_at + 0.2u} {5n + 0})
+idark pd_dark 0 pwl(0 0 {dark_at} 0 {dark_at + 0.2u} {5n + 0})
 
 .control
-echo "Running two frames of the core, 286 us"
+let stop_time = sample_edge + frame + 0.5u
+let stop_us = stop_time * 1e6
+echo "Running two frames of the core, $&stop_us us"
 save v(outp) v(outn) v(reset_lv)
-tran 50n 286u
+tran 50n $&stop_time
 let vdiff = v(outp) - v(outn)
 let vcommon = (v(outp) + v(outn)) / 2
 
 * check that the dark step falls inside the reset phase
 let tframe = 1e99
 meas tran tframe when v(reset_lv)=$&half_dvdd rise=1 td=20u
-if (tframe > 150.4u) or (tframe + 4u < 150.6u)
+if (tframe > dark_at) or (tframe + 4u < dark_at + 0.2u)
   echo "error: the dark step is outside the reset phase"
   quit 1
 end

@@ -8,11 +8,11 @@
 
 * frame times of the sequencer, first frame at 10.5 us, window set by the deck
 .param frame_start = 10.5u
-.param frame = {window + 10u}
+.param frame = {window + 14u}
 .param reset_end = {frame_start + 4u}
 .param window_open = {frame_start + 5u}
 .param window_close = {window_open + window}
-.param sample_edge = {window_close + 4u}
+.param sample_edge = {window_close + 8u}
 .param track_start = {window_close - 8u}
 .csparam frame_start = {frame_start}
 .csparam frame = {frame}

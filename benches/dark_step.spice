@@ -6,12 +6,12 @@
 ilit pd_lit 0 {125n + 0}
 
 * step the dark current from 0 to dark_step inside the second frame's reset phase
-idarklit pd_lit 0 pwl(0 0 150.4u 0 150.6u {dark_step + 0})
-idark pd_dark 0 pwl(0 0 150.4u 0 150.6u {dark_step + 0})
+idarklit pd_lit 0 pwl(0 0 154.4u 0 154.6u {dark_step + 0})
+idark pd_dark 0 pwl(0 0 154.4u 0 154.6u {dark_step + 0})
 
 .control
 save v(out_p) v(out_n) v(valid) v(reset_lv)
-tran 50n 290u
+tran 50n 298u
 let vdiff = v(out_p) - v(out_n)
 
 * read Vdiff at the valid edges of both frames
@@ -35,7 +35,7 @@ end
 * check that the dark step falls inside the reset phase
 let tframe = 1e99
 meas tran tframe when v(reset_lv)=$&half_dvdd rise=1 td=20u
-if (tframe > 150.4u) or (tframe + 4u < 150.6u)
+if (tframe > 154.4u) or (tframe + 4u < 154.6u)
   echo "error: the dark step is outside the reset phase"
   quit 1
 end

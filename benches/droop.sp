@@ -9,12 +9,16 @@
 * light at full scale, raised to 4/3 of it inside the next reset phase
 * The next window then ends its full-scale swing at the second read, 96 us after it opens,
 * so the whole swing of the hold inputs falls between the two reads.
-ilit pd_lit 0 pwl(0 {125n + 0} 150.4u {125n + 0} 150.6u {125n * 4 / 3})
+.param light_at = {frame_start + frame + 1.9u}
+.csparam light_at = {light_at}
+ilit pd_lit 0 pwl(0 {125n + 0} {light_at} {125n + 0} {light_at + 0.2u} {125n * 4 / 3})
 
 .control
-echo "Running one frame and 102 us of hold, 252 us"
+let stop_time = sample_edge + 104.5u
+let stop_us = stop_time * 1e6
+echo "Running one frame and 102 us of hold, $&stop_us us"
 save v(out_p) v(out_n) v(track_lv) v(reset_lv)
-tran 10n 252u
+tran 10n $&stop_time
 let vdiff = v(out_p) - v(out_n)
 
 * find the sample edge on the track line
@@ -32,7 +36,7 @@ end
 * check the light step and the hold against the next frame
 let tframe = 1e99
 meas tran tframe when v(reset_lv)=$&half_dvdd rise=1 td=20u
-if (tframe > 150.4u) or (tframe + 4u < 150.6u)
+if (tframe > light_at) or (tframe + 4u < light_at + 0.2u)
   echo "error: the light step is outside the reset phase"
   quit 1
 end

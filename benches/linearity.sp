@@ -4,17 +4,17 @@
 
 * step the light inside each reset phase, 2 5 10 20 40 60 80 100 percent of 125 nA
 ilit pd_lit 0 pwl(0 {2.5n + 0}
-+ 150.4u {2.5n + 0} 150.6u {6.25n + 0}
-+ 288.4u {6.25n + 0} 288.6u {12.5n + 0}
-+ 426.4u {12.5n + 0} 426.6u {25n + 0}
-+ 564.4u {25n + 0} 564.6u {50n + 0}
-+ 702.4u {50n + 0} 702.6u {75n + 0}
-+ 840.4u {75n + 0} 840.6u {100n + 0}
-+ 978.4u {100n + 0} 978.6u {125n + 0})
++ 154.4u {2.5n + 0} 154.6u {6.25n + 0}
++ 296.4u {6.25n + 0} 296.6u {12.5n + 0}
++ 438.4u {12.5n + 0} 438.6u {25n + 0}
++ 580.4u {25n + 0} 580.6u {50n + 0}
++ 722.4u {50n + 0} 722.6u {75n + 0}
++ 864.4u {75n + 0} 864.6u {100n + 0}
++ 1006.4u {100n + 0} 1006.6u {125n + 0})
 
 .control
 save v(out_p) v(out_n) v(valid) v(reset_lv)
-tran 50n 1120u
+tran 50n 1152u
 let vdiff = v(out_p) - v(out_n)
 
 * read Vdiff at the valid edge of each frame
@@ -53,7 +53,7 @@ let k = 1
 while k < 8
   let tframe = 1e99
   meas tran tframe when v(reset_lv)=$&half_dvdd rise=$&k td=20u
-  let tstep = 12.4u + 138u * k
+  let tstep = 12.4u + 142u * k
   if (tframe > tstep) or (tframe + 4u < tstep + 0.2u)
     echo "error: light step $&k is outside the reset phase"
     quit 1

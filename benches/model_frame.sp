@@ -10,7 +10,7 @@ ilit pd_lit 0 {125n + 0}
 
 .control
 save v(out_p) v(out_n) v(valid)
-tran 50n 152u
+tran 50n 156u
 let vdiff = v(out_p) - v(out_n)
 
 * read Vdiff at the first valid edge

@@ -3,18 +3,18 @@
 .include benches/channel_fixture.spice
 
 * step the light from 500 nA to 125 nA inside the second frame's reset phase
-ilit pd_lit 0 pwl(0 {500n + 0} 150.4u {500n + 0} 150.6u {125n + 0})
+ilit pd_lit 0 pwl(0 {500n + 0} 154.4u {500n + 0} 154.6u {125n + 0})
 
 .control
-echo "Running three frames, 430 us"
+echo "Running three frames, 442 us"
 save v(out_p) v(out_n) v(valid) v(reset_lv)
-tran 50n 430u
+tran 50n 442u
 let vdiff = v(out_p) - v(out_n)
 
 * check that the light step falls inside the reset phase
 let tframe = 1e99
 meas tran tframe when v(reset_lv)=$&half_dvdd rise=1 td=20u
-if (tframe > 150.4u) or (tframe + 4u < 150.6u)
+if (tframe > 154.4u) or (tframe + 4u < 154.6u)
   echo "error: the light step is outside the reset phase"
   quit 1
 end
@@ -30,7 +30,7 @@ while k < 3
     echo "error: valid edge $&edge missing"
     quit 1
   end
-  if abs(tvalid - (149.5e-6 + 138e-6 * k)) > 20e-9
+  if abs(tvalid - (153.5e-6 + 142e-6 * k)) > 20e-9
     echo "error: valid edge $&edge at $&tvalid is outside frame $&k"
     quit 1
   end

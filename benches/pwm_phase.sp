@@ -3,22 +3,22 @@
 .include benches/channel_fixture.spice
 
 * PWM light, 1.25 uA for 12.8 us (10 percent of 128 us), 10 ns edges centred on the pulse ends
-* The 138 us frame is not a multiple of the 128 us period, so the phase of the light is set afresh in every frame.
+* The 142 us frame is not a multiple of the 128 us period, so the phase of the light is set afresh in every frame.
 * frame 0: middle of the window (15.5 to 143.5 us)
-* frame 1: ending at the close (281.5 us)
-* frame 2: one period apart across both edges (291.5 and 419.5 us), 6.4 us inside at each
-* frame 3: starting at the open (429.5 us)
+* frame 1: ending at the close (285.5 us)
+* frame 2: one period apart across both edges (299.5 and 427.5 us), 6.4 us inside at each
+* frame 3: starting at the open (441.5 us)
 ilit pd_lit 0 pwl(0 0
 + 73.095u 0 73.105u {1.25u + 0} 85.895u {1.25u + 0} 85.905u 0
-+ 268.695u 0 268.705u {1.25u + 0} 281.495u {1.25u + 0} 281.505u 0
-+ 285.095u 0 285.105u {1.25u + 0} 297.895u {1.25u + 0} 297.905u 0
-+ 413.095u 0 413.105u {1.25u + 0} 425.895u {1.25u + 0} 425.905u 0
-+ 429.495u 0 429.505u {1.25u + 0} 442.295u {1.25u + 0} 442.305u 0)
++ 272.695u 0 272.705u {1.25u + 0} 285.495u {1.25u + 0} 285.505u 0
++ 293.095u 0 293.105u {1.25u + 0} 305.895u {1.25u + 0} 305.905u 0
++ 421.095u 0 421.105u {1.25u + 0} 433.895u {1.25u + 0} 433.905u 0
++ 441.495u 0 441.505u {1.25u + 0} 454.295u {1.25u + 0} 454.305u 0)
 
 .control
-echo "Running four frames of PWM light, 566 us"
+echo "Running four frames of PWM light, 582 us"
 save v(out_p) v(out_n) v(valid) v(integrate_lv)
-tran 50n 566u
+tran 50n 582u
 let vdiff = v(out_p) - v(out_n)
 
 * check every window edge against the frame
@@ -34,8 +34,8 @@ while k < 4
     echo "error: window $&k not found on integrate"
     quit 1
   end
-  let open_error = abs(topen - (15.5e-6 + 138e-6 * k))
-  let close_error = abs(tclose - (143.5e-6 + 138e-6 * k))
+  let open_error = abs(topen - (15.5e-6 + 142e-6 * k))
+  let close_error = abs(tclose - (143.5e-6 + 142e-6 * k))
   if (open_error > 20e-9) or (close_error > 20e-9)
     echo "error: window $&k opens at $&topen and closes at $&tclose"
     quit 1
@@ -55,7 +55,7 @@ while k < 4
     echo "error: valid edge $&edge missing"
     quit 1
   end
-  if abs(tvalid - (149.5e-6 + 138e-6 * k)) > 20e-9
+  if abs(tvalid - (153.5e-6 + 142e-6 * k)) > 20e-9
     echo "error: valid edge $&edge at $&tvalid is outside frame $&k"
     quit 1
   end
