@@ -23,16 +23,21 @@ alter @ven1[pwl] = [ 0 0 1 0 ]
 alter @ven2[pwl] = [ 0 0 1 0 ]
 alter @ven3[pwl] = [ 0 0 1 0 ]
 save v(outp) v(outn) v(vcm)
+* read the drift 1 us inside each end of the window
+* The window closes 8 us before the sample edge. A read in the stop would add the
+* charge that the steering switches inject as they open, which is no leak.
 let t_open = frame_start + 6u
-let t_close = sample_edge - 4u
+let t_close = sample_edge - 9u
 let t_sample = sample_edge
 set t_open = "$&t_open"
 set t_close = "$&t_close"
 set t_sample = "$&t_sample"
+let t_end = sample_edge + 2u
+set t_end = "$&t_end"
 
 * run the dark frame
 echo "Running the dark frame"
-tran 50n 148u
+tran 50n $t_end
 let vdiff = v(outp) - v(outn)
 let replica = (v(outp) + v(outn)) / 2 - v(vcm)
 let opened = 1e99
@@ -53,7 +58,7 @@ set dark_vdiff = "$&held"
 * Its ramp turns the replica's dark drift into a current.
 echo "Running the dark frame with 1 nA on the replica"
 alter iextra dc = 1n
-tran 50n 148u
+tran 50n $t_end
 let replica = (v(outp) + v(outn)) / 2 - v(vcm)
 let opened = 1e99
 let closed = 1e99
@@ -78,7 +83,7 @@ echo "Running the dark frame with the replica leaking 20% more"
 let extra = 0.2 * $leak
 set extra = "$&extra"
 alter iextra dc = $extra
-tran 50n 148u
+tran 50n $t_end
 let vdiff = v(outp) - v(outn)
 let held = 1e99
 meas tran held find vdiff at=$t_sample

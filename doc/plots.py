@@ -110,12 +110,15 @@ def dark_shift(curves, out):
 
 def noise_shares(run, out):
     values = figures(os.path.join(run, "spec", "noise", "tt_3v3_27c", "post.log"))
+    # The steering share is the sum of its four moves and the frozen op-amp share,
+    # which are drawn instead.
     shares = {name[len("share_"):-len("_uv")].replace("_", " "): value
-              for name, value in values.items() if name.startswith("share_")}
+              for name, value in values.items()
+              if name.startswith("share_") and name != "share_steering_uv"}
     if len(shares) < 5 or "noise_uv" not in values:
         fail("the noise run lacks its shares")
     names = sorted(shares, key=shares.get)
-    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
     axes.barh(names, [shares[name] for name in names])
     axes.set_xlabel("uV rms in Vdiff")
     axes.set_title(f"Noise at zero light, tt: {values['noise_uv']:.1f} uV rms in all", fontsize=9)
