@@ -40,7 +40,7 @@ Level shifter at its design point (DR-4)
    A 1 MHz transient with a kit buffer cell on dvdd, 0.5 pF on each output, vdda = 3.6 V and -40 C toggles both outputs at dvdd = 1.08 V, with out rising in 3.32 ns and falling in 3.70 ns at ss (2.58 and 3.35 ns at sf). The lowest dvdd that still toggles is 0.86 V at ss and 0.84 V at sf. The falling input edge, through the common-gate device, fails first.
 
 Undershoot at the latch node
-   In the channel bench the largest gate-source voltage of any hv device was 3.87 V at ff, 3.6 V and 125 C (3.93 V at -40 C in the crossings run, 3.63 V at tt with 3.3 V). The node is na of each level shifter. When the input falls, xn1 turns off and pushes its channel charge into na while the latch PMOS xp1 is still off, so na fell 0.25 to 0.32 V below vssa for about a nanosecond and put vdda plus that on the gate of the driver PMOS xp3. A cascode on xn1 alone still left 0.13 V. An NMOS keeper on na gated by nb (2/0.6 um) now holds na until xn2 has pulled nb down, which leaves 16 to 42 mV of undershoot over the corners in hand runs of the shifter with a kit buffer driving it. What remains above vdda is the overshoot of na when the input rises, 55 to 78 mV for less than a nanosecond, which nb couples in through xp1 and the keeper while it follows the input up through xn2. The keeper holds na against the latch while nb is only part way down, so the lowest dvdd that still toggles at ss, -40 C and 3.6 V rose from 0.86 to 0.93 V, which leaves 0.15 V below the 1.08 V design point.
+   In the channel bench the largest gate-source voltage of any hv device was 3.87 V at ff, 3.6 V and 125 C (3.93 V at -40 C in the crossings run, 3.63 V at tt with 3.3 V). The node is na of each level shifter. When the input falls, xn1 turns off and pushes its channel charge into na while the latch PMOS xp1 is still off, so na fell 0.25 to 0.32 V below vssa for about a nanosecond and put vdda plus that on the gate of the driver PMOS xp3. A cascode on xn1 alone still left 0.13 V. An NMOS keeper on na gated by nb (2/0.6 um) now holds na until xn2 has pulled nb down, which leaves 16 to 42 mV of undershoot over the corners in hand runs of the shifter with a kit buffer driving it, and 82 mV in the channel at ff, 3.0 V and 125 C (crossings run). What remains above vdda is the overshoot of na when the input rises, 55 to 78 mV for less than a nanosecond, which nb couples in through xp1 and the keeper while it follows the input up through xn2. The keeper holds na against the latch while nb is only part way down, so the lowest dvdd that still toggles at ss, -40 C and 3.6 V rose from 0.86 to 0.93 V, which leaves 0.15 V below the 1.08 V design point.
 
 Sample-and-hold
 ---------------
@@ -50,6 +50,12 @@ Hold-node leakage
 
 Wire loads counted twice
    The hold inputs and the track lines already carry their estimated wire loads in the single-to-differential stage and the channel, so the copies in the hold block were dropped.
+
+Noise band of the hold
+   Counted in full (DR-16 below), the estimate was 109.3 uV, 79.23 dB, under the 80 dB stretch row (signoff sim of the noise bench at tt on the circuit of commit 13a6572, schematic with wire loads). The hold capacitors were doubled to 16 pF (eight 2 pF units a side) behind the same 50 kOhm, which halves the noise band of the single-to-differential stage and the kT C of the hold and gave 79.95 dB. The lag of the hold path doubles with it, so the stop phase became 8 cycles (see the frame entry below).
+
+Hold buffer noise
+   The N buffer (ota_p) put 33 uV into Vdiff, most of it from its folding sinks. Four tail units and 2.5-unit sinks alone gave only 31.8 uV (79.98 dB), because the 100/2 um pair then left weak inversion at 20 uA. A 300/1 um pair on the same currents gave 27.2 uV and 80.09 dB. A 300/0.5 um pair gave 26.2 uV, but L stayed at 1 um for matching and flicker. The P buffer used ota_n, which is shared with the drawn integrators, so it got its own op-amp ota_hold_n: four tail units, a 400/1 um pair and 2.5-unit folding sources, 25 uA less than ota_n, 23.9 uV and 80.15 dB. A 12/12 um mirror there cut the buffer's margin to 63.4 degrees at ff and -40 C, so the mirror stayed at 16/8 um (66.9 degrees) for 0.3 uV more noise. Every run is signoff sim of the noise and stability benches, schematic with wire loads.
 
 Layout of the core
 ------------------
@@ -88,7 +94,7 @@ KLU on the merged netlist
    On the merged netlist KLU ran the channel bench at ss in 96 s against 228 s for the default sparse solver, with every printed figure the same (signoff sim of the channel bench, both runs side by side), so the whole-channel and core fixtures now select it. The stability bench ran slower with KLU, and .noise must not use it, so the loop fixture keeps the sparse solver.
 
 CI time
-   With the merged netlist, KLU in the transient fixtures, gmin stepping first in the loop fixture and the core's configuration run beside the channel's, a clean-clone CI run took 21 minutes on 8 cores (commit 088033a), against 54 minutes before. The sign-off of the channel took 16 minutes for its rows and 5 minutes for its three planted faults.
+   With the merged netlist, KLU in the transient fixtures, gmin stepping first in the loop fixture and the core's configuration run beside the channel's, a clean-clone CI run took 21 minutes on 8 cores (commit 088033a), against 54 minutes before. The sign-off of the channel took 16 minutes for its rows and 5 minutes for its three planted faults. With the 8-cycle stop, the offset row at 8 pF and the two leak rows, a clean-clone CI run took 26 minutes (commit 626b671, with ``make records`` sharing the machine), the channel's rows 20 minutes of it and its faults 5 minutes. The run of the commit before, without the leak rows, took 21 minutes on an idle machine.
 
 Operating point time in the loop benches
    With 5000 Newton steps allowed, the operating point of the loop fixture ran all of them in most states before dynamic gmin stepping found the point, about 11 s each time. The stability bench solves the operating point 40 times (8 states and two injections for each loop), so each run took 7 to 8 minutes, and the planted Miller fault ran it six more times. The fixture now starts with gmin stepping (ngspice's noopiter), which takes 2.6 s. signoff sim of the stability bench at every corner and temperature gave the same margins to the last digit as before, with no transient fallback, in 2 min 23 s on 6 cores.
@@ -103,7 +109,7 @@ Noise analysis with no input
    .noise aborted because the input current source had no AC value. The light source of the fixture now takes an AC magnitude from a parameter, set only by the noise bench, so that the loop-gain runs see no second excitation.
 
 Control-language traps
-   In an ngspice if, a ``|`` is read as an output redirect, so conditions use ``or``, and comparisons inside a let use ``gt`` and ``lt``. String comparison in if does not work, so the stability bench numbers its states and loops. A variable inside a vector name is written ``const.$figure``, because ``const.{$figure}`` is not expanded in an expression.
+   In an ngspice if, a ``|`` is read as an output redirect, so conditions use ``or``, and comparisons inside a let use ``gt`` and ``lt``, because a ``>`` there is a redirect too (the offset read stopped on it). String comparison in if does not work, so the stability bench numbers its states and loops. A variable inside a vector name is written ``const.$figure``, because ``const.{$figure}`` is not expanded in an expression.
 
 Model bench
    The model bench runs four block decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with a start-up file written into its run folder from the kit's, one thread and ten printed digits. The integrator deck runs a dark ramp at 32 pF and light ramps at 32 and 8 pF, so the effective capacitance comes out as a bank value plus a part common to every setting, which carries the finite loop gain. With ngspice's default six digits the dark ramp of 27 C read exactly zero and the two ramps gave a common part of exactly zero, so the start-up file asks for ten. The hold deck first started tracking 2 us into the run, which left the hold node without a DC path at the operating point, and the supply deck had track low for the same reason. Both failed gmin and source stepping, so both now track from the start.
@@ -120,10 +126,28 @@ Model decks and control-language strings
 Icarus and the kit's cell models
    The gate-level runs of the sequencer bench read the kit's standard-cell Verilog, whose ``ifnone`` lines Icarus refuses. The bench works from a copy in its run folder without those lines, which changes no function because every delay there is zero. Icarus also reads ``$isunknown`` of a bit-select with a computed index as 1 whatever the bit holds, so the reset test copies each bit into a variable first.
 
+Noise counted in full (DR-16, DR-17)
+   The noise bench counted one kT C at each window edge. Now it counts all four steering moves and the op-amp noise on the summing node that each leaving capacitor takes with it, from .noise of the summing node between 7.8 kHz (slower noise is the flicker, counted at the frame's gain) and the switch edge: 100 MHz for the diode, whose gate edge of about 5 ns is tighter than its switch on 10 pF, and 60 MHz for the parking capacitor, whose 527 Ohm switch on 8 pF is tighter than the edge. The window's noise gain, measured in the deck, is 1.456 at 32 pF, so the summing node carries 4.6 pF besides the diode and Cf, not the 1 pF taken before, which raised the reset term from 36.4 to 38.0 uV. The cross-checks stop at the switch edge and fail beyond 30%. Reset reads 25% above its kT C term, and the plates of the leaving capacitors read 26% below kT C plus the frozen share, because the switch's own noise is in both terms, so the estimate is on the safe side. A lost integrator or move (41%) still fails the check.
+
+Frame for the doubled hold lag
+   With 16 pF hold capacitors the hold path lags about twice as long, so the stop phase is 8 cycles and a frame T + 14 cycles. The held time stays T - 2 cycles, because track still rises 8 cycles before the window closes. In the CI run of commit 626b671 the settling row reads at most 0.297 mV (ff, -40 C, the N side against its input at the sample edge), pulsed_light at most 0.112% (ff), and a hand run of pwm_phase at ss and 125 C reads 0.138% (signoff sim, extracted).
+
+Leak-difference bench in the longer stop
+   The bench ``leak_mismatch`` was written for the 4-cycle stop and read the replica's drift at the window's close, 4 us before the sample edge. With the 8-cycle stop that read fell 4 us into the stop, after the steering switches had injected their charge, and the bench read 92 pA of leak at tt. Both reads now sit 1 us inside the window, and the bench reads -0.078 pA at tt and -2.88 pA at ff (signoff sim, extracted).
+
+Offset at 8 pF (DR-18)
+   The first run of the row offset_small, on the transmission-gate switches and the old hold buffers, missed in one of its 8 samples, 22.06 mV at tt against 20 mV. A fit over both capacitor settings gave about -3.2 mV of offset difference between the integrator op-amps and -1.4 mV from the rest, so the integrators' part, multiplied by 6.5 at 8 pF, sets it. With the NMOS-only switches and the re-sized hold op-amps the same seeds draw other values, and the CI run of commit 626b671 reads at most 17.6 mV at 8 pF and 11.2 mV at 32 pF, with a standard deviation of 9.0 mV at 8 pF. The row is met on those 8 draws, but with about two standard deviations of margin. Larger input devices in the integrator op-amps would shrink it, and they belong to the drawn core.
+
+Parking capacitor kept at 8 pF
+   The plan's noise budget asks for a parking capacitor near 6 pF (DR-32). It is four 2 pF units of the core's common-centroid array, and three units cannot be centred in its middle row, while 6 pF would gain only about 0.3 dB. The dynamic range reached 80.2 dB without it, so it stays at 8 pF, where the worst parked or reset loop keeps 65.1 degrees (ff, -40 C).
+
+Transient operating points at power-up
+   signoff notes that the operating point of channel, dark, linearity, settling, pwm_phase, overrange and core_dark converged only through ngspice's transient fallback. In each of them vdda, dvdd and vcm ramp from zero over 5 us, so at t = 0 the supplies are at 0 V with only the 10 uA bias current flowing, and the hold nodes, the summing nodes and the level-shifter latches have no DC path, which leaves the matrix singular. The fallback starts every node at 0 V, which is the state of an unpowered channel. The sequencer holds reset and parks both diodes from power-up, the level shifters resolve while vdda ramps, and every figure is read after the first frame's 4 reset cycles, which start at 10.5 us, so no figure depends on the operating point.
+
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI. The level shifter and integrator benches and the stability bench simulate schematic blocks (the stability bench with the wire loads of the extracted core), and the channel and settling benches simulate the extracted core. Every figure below comes from that run (``build/crossings``), except the three step cross-checks and the stability case at ss, -40 C and bcs, which were run again by hand with ``signoff sim crossings/crossings.toml`` after the fixes in the entries above. The rows that the specification gives at typical alone (full_scale_typical, supply_current, dynamic_range) are not judged at a crossing.
+``make crossings`` ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI, on the circuit with the NMOS-only integrator switches, the level shifters' keeper, the 16 pF hold capacitors and the 8-cycle stop (commit 626b671 with only documents changed in the working tree). It took 35 minutes on 8 cores. The level shifter and integrator benches and the stability bench simulate schematic blocks (the stability bench with the wire loads of the extracted core), and the channel and settling benches simulate the extracted core. Every figure below comes from that run (``build/crossings``). The rows that the specification gives at typical alone (full_scale_typical, supply_current, dynamic_range) are not judged at a crossing. Two earlier runs of the crossings are kept in the entries above where they found a fault (the stability case at ss, -40 C and bcs, and the step cross-check that read leakage as overshoot).
 
 .. list-table::
    :header-rows: 1
@@ -135,71 +159,79 @@ Crossings
      - Outcome
    * - Level shifter, ss, -40 C, vdda 3.6 V, dvdd 1.08 V
      - level_shifter
-     - Both outputs toggle at 1 MHz into 1 pF, rise 5.58 ns, fall 4.18 ns, skew 1.40 ns
+     - Both outputs toggle at 1 MHz into 1 pF, rise 5.63 ns, fall 4.51 ns, skew 1.12 ns
      - Works
    * - Level shifter, sf, -40 C, vdda 3.6 V, dvdd 1.08 V
      - level_shifter
-     - Both outputs toggle, rise 4.26 ns, fall 3.79 ns, skew 0.47 ns
+     - Both outputs toggle, rise 4.30 ns, fall 4.09 ns, skew 0.22 ns
      - Works
    * - Integrating margin by step, tt, 27 C
      - integrator_step
-     - 3.0% overshoot at 32 pF (67.4 degrees equivalent), none at 8 pF. The loop gain gives 70.5 to 73.5 degrees at tt.
+     - 66.0 degrees equivalent at 32 pF, 75.5 at 8 pF, against 68.2 to 70.9 degrees from the loop gain at tt
      - Agrees within the second-order estimate
    * - Integrating margin by step, ss, 125 C
      - integrator_step
-     - 1.2% overshoot at 32 pF (70.4 degrees), none at 8 pF, against 77.2 degrees from the loop gain
-     - Agrees. The first run read leakage drift as overshoot, see above.
+     - 68.6 degrees at 32 pF, 75.6 at 8 pF, against 73.7 degrees from the loop gain
+     - Agrees
    * - Integrating margin by step, ff, -40 C
      - integrator_step
-     - 4.6% overshoot at 32 pF (65.2 degrees), none at 8 pF, against 66.2 degrees from the loop gain
+     - 64.1 degrees at 32 pF, 75.7 at 8 pF, against 65.1 degrees from the loop gain
      - Agrees
    * - Integrator alone, ff, 8 pF, zero light, 27 C and 125 C
      - integrator_leak
-     - vint drifts -0.08 mV at 27 C and -8.82 mV at 125 C over the 128 us window, about 550 pA out of the summing node hot
-     - Recorded, see below
+     - -0.057 pA at 27 C and -2.97 pA at 125 C, out of the summing node
+     - Met (row summing_node_leak, at most 10 pA either way)
    * - Stability with the parked states, ss, 3.0 V, 125 C
      - stability
-     - Integrator 77.2, follower 91.3, inverter 82.9, buffers 72.1 degrees, input gm 0.52 mS
+     - Integrator 73.7, follower 91.5, inverter 83.3, buffers 71.7 degrees, input gm 0.52 mS
      - Met
    * - Stability, ff, 3.0 V, 125 C
      - stability
-     - 74.1, 80.5, 76.0 and 70.0 degrees, gm 0.54 mS
+     - 71.7, 80.7, 76.6 and 69.7 degrees, gm 0.54 mS
      - Met
    * - Stability with the parked states, ff, 3.6 V, -40 C
      - stability
-     - 66.2, 92.9, 80.8 and 68.3 degrees, gm 0.80 mS
+     - 65.1, 93.1, 81.1 and 66.9 degrees, gm 0.80 mS
      - Met
    * - Stability, tt, passives at wcs
      - stability
-     - 72.0, 100.9, 86.8 and 71.1 degrees
+     - 69.5, 101.0, 87.1 and 70.3 degrees
      - Met
    * - Stability, tt, passives at bcs
      - stability
-     - 71.1, 86.6, 78.4 and 69.4 degrees
+     - 69.5, 86.8, 78.9 and 68.6 degrees
      - Met
    * - Stability, ss, -40 C, passives at bcs
      - stability
-     - First run stopped at the operating-point guard. After the fix, 75.0, 91.3, 80.4 and 68.7 degrees
-     - Mended, then met
+     - 71.2, 91.4, 80.8 and 67.1 degrees
+     - Met
    * - Stability, ff, 125 C, passives at wcs
      - stability
-     - 71.7, 93.0, 83.5 and 71.8 degrees
+     - 69.7, 93.1, 83.9 and 71.6 degrees
      - Met
    * - Settling at the seven process, supply and passive crossings above
      - settling
-     - Worst held-output error 2 us after the sample edge 0.009 mV (ff, 125 C, wcs), the others 0.0004 to 0.0078 mV
+     - Worst held-output error 2 us after the sample edge, against the output at 10 us and the hold's input at the edge, 0.297 mV (ff at -40 C, the N side against its input), the others 0.088 to 0.218 mV
      - Met
    * - Full scale at the same seven crossings
      - channel
-     - 0.906 V (ss at 125 C, tt with wcs, ff at 125 C with wcs) to 1.107 V (ff at 3.0 V and at -40 C, tt with bcs, ss at -40 C with bcs), supply current 0.472 to 0.476 mA
+     - 0.906 V (ss at 125 C, tt with wcs, ff at 125 C with wcs) to 1.106 V (ff at 3.0 V and at -40 C, tt with bcs, ss at -40 C with bcs), supply current 0.452 to 0.455 mA
      - Met
-   * - Gate stress at ff, 3.6 V, -40 C
+   * - Gate stress at the same seven crossings
      - channel
-     - max_gate_source_v 3.93 V, max_drain_source_v 3.66 V, from the level-shifter drivers
-     - Recorded for the datasheet (DR-6)
+     - max_gate_source_v 3.68 V at ff, 3.6 V and -40 C on a level shifter's driver NMOS (na 83 mV above vdda), and 3.08 V at ff, 3.0 V and 125 C on its driver PMOS (na 82 mV below vssa)
+     - Recorded for the datasheet (DR-6, DR-20)
+
+The keeper holds na of the level shifters against undershoot when it is fast (3.6 V), but at ff, 3.0 V and 125 C the slower handover still lets na fall 82 mV below vssa. Every case of the run keeps its gate-source voltage within 83 mV of vdda, against 0.3 V before the keeper.
 
 Summing-node leakage at ff and 125 C
-   The integrator-alone case shows about 550 pA leaving each summing node at 8 pF, seven times the 80 pA that the first transistor run measured. At 8 pF three deselected bank switches, the parking switch and the reset switch are off with vdda on their PMOS gates, 36 um of PMOS on the node, and their leakage is partly gate-induced. The drift is common to both integrators, so it cancels in Vdiff to the matching of the two summing nodes, and no row misses it. It is 1.8% of the 0.5 V swing at 8 pF and 128 us, so the datasheet must state it as the hot limit of the longest window at the smallest capacitor.
+   The integrator-alone case of an earlier crossings run, on the transmission-gate switches, showed vint falling 8.8 mV over a 128 us window at 8 pF, about 500 pA flowing into each summing node, six times the 80 pA that the first transistor run measured. At 8 pF three deselected bank switches, the parking switch and the reset switch were off with vdda on their PMOS gates, 36 um of PMOS on the node, and that leakage is partly gate-induced. It was common to both integrators, so it cancelled in Vdiff to the matching of the two summing nodes, but a 20% difference between the halves would have moved Vdiff by about 3.5 mV at 8 pF and 128 us, and ngspice's mismatch does not vary it. Every switch of the integrator array is now an NMOS alone, because each of its conducting terminals sits at vcm and an NMOS gated at vdda has at least 1.5 V of drive there. The bench ``integrator_leak``, now part of the channel's sign-off, reads -2.97 pA (out of the node) at ff and 125 C, where the same deck read +501 pA on the old circuit, and the bench ``leak_mismatch`` reads -0.020 mV of Vdiff for a 20% leak difference at 8 pF and 128 us (both at ff in the CI run of commit 626b671, the second on the extracted core).
+
+NMOS-only switch sizes
+   Each NMOS was sized for about the on-resistance of the transmission gate it replaced at ss, 3.0 V and -40 C: the steering switch 30 um (255 Ohm against 407 Ohm, 390 Ohm at ss and 125 C), the parking-side steering and bank switches 10 um, the reset switch 5 um and the park switches 3 um, all at L = 0.6 um. Their charge injection is one-sided and lowers vint by about 10 mV when the window opens (1.4858 against 1.4959 V at ff), the same in both integrators, and the dark, offset and core_dark rows did not move beyond their spread. The integrator's worst phase margin fell from 66.2 to 65.1 degrees at ff and -40 C (signoff sim of the stability bench, schematic with wire loads).
+
+KLU and single-ended drift
+   The leak-difference bench first read 12 pA at ss and -40 C, where the circuit leaks a few femtoamperes. Both integrators of the core ramped by 1.35 uV/us with no current in either summing node, the same on the schematic core, and not at all with the sparse solver. The ramp is an artefact of the KLU solver that the core fixture selects, and it is common to both halves, so it cancels in Vdiff. ``leak_mismatch`` reads single-ended drift, so it sets the sparse solver after the fixture. The other benches judge only Vdiff or a held output against its own input, which the ramp does not reach.
 
 Findings for the plan
 ---------------------
@@ -208,4 +240,4 @@ Inverter output range
    With 17 uA through R1 (vint at 2.35 V and vdvcm at 1.5 V) outn reaches 0.65 V, below the 0.9 V that the plan gives. The inverter keeps 67 degrees and 83 dB of loop gain there at ff and 125 C, and the N hold buffer covers 0.9 to 1.85 V only, so such a reading is beyond the hold's range.
 
 Hold lag
-   The S2D and hold lags make the held Vdiff 3.0 mV low at tt and 4.3 mV low at ss and 125 C for a full-scale ramp, which uses most of the -0.5% budget for the window shortening.
+   The S2D and hold lags make the held Vdiff 3.0 mV low at tt and 4.3 mV low at ss and 125 C for a full-scale ramp, which used most of the -0.5% budget for the window shortening before the stop phase. The stop phase, now 8 cycles, lets that lag die out before the sample edge.

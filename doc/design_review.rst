@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added three cases (R-1 to R-3). The revision that added the stop phase and the steering swaps was read in the same way and added DR-11 to DR-15. The table keeps each fault with the run or test that covers it. A case is *covered* when that run or test exists and passes, and *open* when the part of the work that will cover it is named instead.
+The plan of the channel was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added three cases (R-1 to R-3). The revision that added the stop phase and the steering swaps was read in the same way and added DR-11 to DR-15. A review of the drawn channel added DR-16 to DR-30, and a reading of the plan's answer to it DR-31 to DR-35. The table keeps each fault with the run or test that covers it. A case is *covered* when that run or test exists and passes, and *open* when the part of the work that will cover it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -31,12 +31,12 @@ The plan of the channel was read by reviewers who had only the specification and
      - With dvdd at 1.08 V and vdda at 3.6 V the PMOS latch of a level shifter sized at 3.0 V is too strong, so no switch moves.
      - Breaks the function
      - The level shifter is sized at ss, -40 C, dvdd 1.08 V and vdda 3.6 V, with its complement taken by a common-gate pull-down.
-     - Covered by the bench ``level_shifter`` in the crossings run (``make crossings``) at ss and sf, -40 C, vdda 3.6 V and dvdd 1.08 V, recorded with its figures in the design notes. The lowest dvdd that still toggles (0.86 V at ss and 0.84 V at sf) comes from an earlier hand run. The case is not part of CI.
+     - Covered by the bench ``level_shifter`` in the crossings run (``make crossings``) at ss and sf, -40 C, vdda 3.6 V and dvdd 1.08 V, recorded with its figures in the design notes. The lowest dvdd that still toggles was 0.86 V at ss and 0.84 V at sf in an earlier hand run, and 0.93 V at ss once the latch node got its keeper (DR-20). With the keeper, signoff sim of the bench at those two crossings reads rise and fall delays of 5.63 and 4.51 ns at ss and 4.30 and 4.09 ns at sf. The case is not part of CI.
    * - DR-5
      - Not a fault. Off switches sit well beyond cut-off, so the hold and summing nodes leak only through junctions.
      - None
      - Plain transmission gates. Simulation shows the hv PMOS junction leaks about 11 pA per um of width at ff and 125 C, more than the plan assumed, so the hold switch PMOS is 1 um wide.
-     - Covered: the droop bench at 125 C, driven from the core, and the bench ``integrator_leak`` in the crossings run, which compares the zero-light drift of vint over a 128 us window at 8 pF at 27 C and 125 C, ff. Both figures are in the design notes.
+     - Covered: the droop bench at 125 C, driven from the core, and the row ``summing_node_leak``, whose bench ``integrator_leak`` reads the zero-light drift of vint over a 128 us window at 8 pF at every corner. The premise held for the hold but not for the summing nodes, whose PMOS halves leaked about 500 pA at ff and 125 C, so the integrator array became NMOS-only (DR-33).
    * - DR-6
      - At vdda = 3.6 V the level shifters, drivers and switch gates see the full supply, beyond the 3.3 V gate rating.
      - Costs margin (reliability)
@@ -65,7 +65,7 @@ The plan of the channel was read by reviewers who had only the specification and
    * - R-1
      - A PWM-driven LED whose pulse straddles the sample edge reads up to 4.7% differently with phase, because the hold path lags vint by about 0.6 us and nothing stops the integration first.
      - Costs accuracy with pulsed light
-     - A stop phase of 4 cycles ends the window before the sample edge, with both diodes steered to vcm, and the row ``pulsed_light`` holds the phase error of a 12.8 us pulse to 0.2%.
+     - A stop phase (4 cycles, 8 since DR-31) ends the window before the sample edge, with both diodes steered to vcm, and the row ``pulsed_light`` holds the phase error of a 12.8 us pulse to 0.2%.
      - Covered by ``pulsed_light`` at every corner (bench ``pwm_phase``: mid-window, ending at the close, split across both edges and starting at the open).
    * - R-2
      - The phase margin of the S2D op-amps was measured only at zero light, where R1 and R2 carry no current.
@@ -96,9 +96,109 @@ The plan of the channel was read by reviewers who had only the specification and
      - The summing nodes leak about 80 pA each at ff and 125 C, which cancels in Vdiff only as far as they leak alike, and the steering swap adds one more junction to each.
      - Costs margin
      - Every summing-node switch, the steering swap included, has the same size in both integrators, and the layout draws the two integrators' switches mirrored.
-     - Covered: the ``dark_hot`` stretch row at 125 C, the LVS of the drawn core, and the bench ``integrator_leak`` in the crossings run.
+     - Covered: the ``dark_hot`` stretch row at 125 C, the LVS of the drawn core, and the rows ``summing_node_leak`` and ``leak_mismatch``.
    * - DR-15
      - A 1 MOhm bench DC path closes the loop resistively below a few kilohertz, so the flicker noise there is counted at a noise gain of one.
      - Costs margin on the stretch row
      - A bench-only 1 TH inductor, with a series DC source for the full-scale state, is the DC path of each summing node in the noise and stability benches.
      - Covered: both benches print ``vint_offset_mv`` in every state, and ``dc_path_guard`` removes the inductors and sees the noise bench stop.
+   * - DR-16
+     - The noise estimate counted one kT C at each window edge, the capacitor that joins the summing node. The one that leaves takes kT C too, with the op-amp noise on the summing node frozen in it, and the integrator op-amps' flicker sees a gain of 1 + (Cd + Cpark)/Cf over the frame. Counted in full the estimate was 109.3 uV, 79.23 dB, not 80.2 dB.
+     - A stated figure is untrue, and the 80 dB stretch is not shown
+     - The noise bench prints kT C for each of the four moves, the frozen op-amp share from .noise of the summing node between 7.8 kHz and the switch edge (100 MHz for the diode, set by the 5 ns gate edge, 60 MHz for the parking capacitor, set by its switch on 8 pF), and the integrator op-amps' flicker scaled to the frame's gain. The dynamic range was earned back on the hold side: 16 pF hold capacitors, which halve the noise band of the S2D stage and the hold (with the 8-cycle stop of DR-31), and hold buffers whose input pairs carry most of their noise current (ota_p re-sized, the P buffer on its own op-amp ota_hold_n).
+     - Covered: the row ``dynamic_range`` at tt judges the full estimate, 80.2 dB at tt in the CI run of commit 626b671 against 79.2 dB counted in full before the hold changes, and the stretch row is met. The parking capacitor stays at 8 pF (DR-32).
+   * - DR-17
+     - The reset cross-check integrated .noise of the summing node to 10 GHz (106 uV, most of it above any switch edge) and was never compared with the kT C term.
+     - A check that checks nothing
+     - Every cross-check integrates .noise only up to the switch edge, and ``benches/noise_shares.tcl`` fails when the reset check or a joining move is more than 30% from its kT C term, or a leaving move's plate noise is more than 30% above its kT C plus frozen share. 30% still catches a lost integrator or move (41%). The plate noise of a leaving move reads about 26% below the sum, because the switch's own noise is in both terms, so the estimate is on the safe side.
+     - Covered: the tests ``reset-check-high``, ``reset-check-low`` and their neighbours in ``tests/noise_shares.test`` feed the script disagreeing pairs and see it fail.
+   * - DR-18
+     - The integrators' offset difference reaches Vdiff times 2 (1 + (Cd + Cpark)/Cf), 6.5 at 8 pF against 3.1 at 32 pF, and the offset row ran at 32 pF only.
+     - An unmeasured row
+     - The row ``offset_small`` judges the zero-light Vdiff at cap_sel 0 in 8 mismatch samples, beside ``offset`` at 32 pF.
+     - Covered: ``offset_small`` reads at most 17.6 mV in its 8 samples at tt (CI run of commit 626b671), with a standard deviation of 9.0 mV, so its margin is about two standard deviations. The first run, on the transmission-gate switches, read 22.06 mV in one sample. Larger integrator input pairs would widen the margin and belong to the core's redraw.
+   * - DR-19
+     - Each summing node leaked about 500 pA at ff and 125 C from the PMOS halves of its switches, and ngspice's mismatch does not vary junction leakage, so a 20% difference between the halves (3.5 mV of Vdiff at 8 pF and 128 us) was never seen.
+     - Costs accuracy hot, unstated
+     - Every switch of the integrator array is an NMOS alone (DR-33). The residual leak and the Vdiff error of a 20% leak difference are stated in the datasheet.
+     - Covered: the row ``summing_node_leak`` judges the net leak of one summing node at 8 pF (bench ``integrator_leak``, -2.97 pA at ff) and the row ``leak_mismatch`` the Vdiff error of a dark frame at 8 pF and 128 us with 20% more leak on the replica, applied by the bench as a current (-0.020 mV at ff), both at every corner of ``signoff/mitlux.toml``.
+   * - DR-20
+     - The largest gate-source voltage reached 3.87 V at ff, 3.6 V and 125 C (3.93 V at -40 C), from the latch node na of the level shifters undershooting vssa when the input falls.
+     - Reliability
+     - An NMOS keeper on na, gated by nb, holds na until the common-gate pull-down has moved nb. The undershoot fell to 16 to 42 mV in hand runs of the shifter and to 82 mV in the channel at ff, 3.0 V and 125 C (crossings run). An overshoot of na when the input rises, 55 to 78 mV for less than a nanosecond, remains, and the lowest dvdd that toggles at ss rose from 0.86 to 0.93 V.
+     - Partly covered: the channel bench prints ``max_gate_source_v`` and names the device, 3.67 V at ff, 3.6 V and 125 C on a level shifter's driver NMOS, gate na 74 mV above vdda for less than a nanosecond (CI run of commit 626b671). The remaining overshoot above vdda is stated in the datasheet's gate-stress section.
+   * - DR-21
+     - The supply row counted the level-shifter inputs on dvdd, but the co-simulated sequencer draws no current.
+     - A stated figure leaves a part out
+     - The flow writes the sequencer's power at its slow and fast corners, and the flow bench prints it as current from dvdd. The datasheet adds it to the supply row.
+     - Covered: ``dvdd_current_ua`` of the flow bench, with tests of its reading in ``tests/flow_figures.test``.
+   * - DR-22
+     - settling compared each held output 2 us after the sample edge with the same output at 10 us, and printed the error against the hold's input without judging it.
+     - The bench judges the output against itself
+     - error_mv is the worse of the drift between 2 and 10 us and the error of the 2 us read against the hold's input at the sample edge.
+     - Covered: the row ``settling`` at every corner, -40 and 125 C.
+   * - DR-23
+     - The two integrators' summing-node switches sit 332 um apart, so a 1 K difference between them moves Vdiff by 0.87 mV at 8 pF and 128 us through their leakage.
+     - Costs dark rejection under a thermal gradient
+     - Both switch blocks back to back at the core's axis, the diode pins side by side near it.
+     - Open, for the core's redraw. With the NMOS-only switches the leak per node is a few picoamperes (DR-33), which shrinks the gradient's effect by about a hundred.
+   * - DR-24
+     - No junction of the core has a light shield or guard ring, and light on the replica's summing-node junctions is read as dark current.
+     - Breaks dark rejection in light
+     - A vssa-tied shield of two metal layers with offset slots over every junction, and a ring round the summing-node switches.
+     - Open, for the core's redraw.
+   * - DR-25
+     - The halves' bottom-plate tracks are not mirrored, vbn runs beside en3b, and the S2D pair is not common centroid.
+     - Costs matching
+     - A vssa track between the halves, a shield between bias and switch lines, common-centroid pairs with dummies.
+     - Open, for the core's redraw.
+   * - DR-26
+     - The model's input error was fitted at 32 pF and reads 0.28% off at 8 pF and 16 us.
+     - The model is wrong at 8 pF
+     - A time constant over Cf, fitted from both ramps.
+     - Open, for the model's revision.
+   * - DR-27
+     - The 32 pF dark leak corrects the 8 pF ramp, so the model's stray capacitance goes negative at ff.
+     - The model is wrong at 8 pF hot
+     - A dark run at 8 pF, the leak as a summing-node and a bank term, a failure on a negative stray capacitance.
+     - Open, for the model's revision.
+   * - DR-28
+     - The block decks measure absolute voltages, which meas rounds to 1 uV.
+     - Block figures are rounded
+     - Measure deviations.
+     - Open, for the model's revision.
+   * - DR-29
+     - The agreement row sees little of the model at T = 128 us and no dark current.
+     - The agreement row sees little of the model
+     - A second agreement frame at 8 pF and 16 us with 5 nA of dark current.
+     - Open, for the model's revision.
+   * - DR-30
+     - The hold deck holds its inputs still, so a conducting hold switch barely moves the model's parameters.
+     - The planted model fault does not reach the model
+     - Swing the hold deck's inputs after the sample edge, and name the model row in the fault.
+     - Open, for the model's revision.
+   * - DR-31
+     - Halving the hold band doubles the hold path's lag, which a 4-cycle stop no longer lets die out (0.9 to 1.9 mV on settling, 0.23 to 0.47% on pulsed light).
+     - Breaks settling and pulsed_light at ss
+     - The stop phase is 8 cycles, so a frame is T + 14 cycles and the held time stays T - 2. The sequencer, its bench and every bench's frame times follow.
+     - Covered: ``settling`` at ss, -40 and 125 C (0.108 mV at -40 C and 0.088 mV at 125 C), ``pulsed_light`` at every corner, and ``pwm_phase`` once by hand at ss and 125 C (0.138%). The crossings run repeats settling at seven crossings, at most 0.297 mV.
+   * - DR-32
+     - 40 uV of steering noise needs a parking capacitor of at most 2.9 pF, while the reset and parked loops fall under 60 degrees below about 5.5 pF, and correlated double sampling adds more noise than it removes.
+     - The noise budget cannot be met as first written
+     - Steering budgeted at 44 uV with a parking capacitor near 6 pF, correlated double sampling dropped.
+     - Not adopted here: the parking capacitor stays at four 2 pF units, because three units cannot be centred in the core's array, and the dynamic range reaches the stretch row without it (steering 51.6 uV). The stability bench keeps reset and parked at 8 and 32 pF, worst 65.1 degrees at ff and -40 C. Open for the core's redraw, which may size the parking group anew.
+   * - DR-33
+     - Balancing the PMOS leak into the summing node with NMOS drains would need thousands of square micrometres and holds at one supply only.
+     - A balance that cannot hold
+     - Every switch of the integrator array is an NMOS alone, since all its conducting terminals sit at vcm. The steering switch is 30 um wide, 255 Ohm at ss and -40 C.
+     - Covered: ``integrator_leak`` prints the net leak of a summing node at every corner, -2.97 pA at ff and 125 C against +501 pA with the transmission gates, and the LVS of the drawn core in ``signoff/core.toml`` holds the layout to the NMOS-only array.
+   * - DR-34
+     - Interleaving the lit and covered diodes lets carriers from deep red and near-infrared light reach the covered fingers.
+     - The covered diode reads light
+     - Diodes side by side on one isotherm, not interleaved, the covered one ringed and covered 20 um past its junction, said in the datasheet.
+     - Open, for the core's redraw, which brings pd_lit and pd_dark out side by side.
+   * - DR-35
+     - The settling and droop rows run on the core and hold joined by schematic wiring, while the macro will route ten switch lines past the hold.
+     - Sign-off misses the macro's own wiring
+     - settling and droop on the extracted macro once it is LVS clean, density rules on the macro.
+     - Open, for the channel macro.

@@ -26,42 +26,45 @@ A 128 us window on 32 pF turns 125 nA into 0.5 V at the integrator and 1.0 V of 
 
 ## Results
 
-Every figure below comes from the CI run of commit 088033a, that is `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone. Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling and droop benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only, with parallel fingers merged into one device each by `layout/merge_fingers.tcl`) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
+Every figure below comes from the CI run of commit 626b671, that is `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone. Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling, droop and leak-difference benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only, with parallel fingers merged into one device each by `layout/merge_fingers.tcl`) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | Full-scale Vdiff, typical | 0.97 to 1.03 V | 0.996 V | tt | extracted core |
 | Full-scale Vdiff, every corner | 0.87 to 1.15 V | 0.906 V (1.106 V at ff) | ss | extracted core |
-| Dark rejection, 0 to 5 nA | at most 1 mV | 0.0096 mV | ss | extracted core |
-| Dark rejection, 8 mismatch samples | at most 1 mV | 0.0163 mV | tt, sample 2 | extracted core |
-| Integral nonlinearity, 2 to 100% | at most 0.2% of full scale | 0.0065% | ss | extracted core |
-| Dynamic range at zero light | at least 74 dB | 80.2 dB | tt | schematic with extracted wire loads, estimate from .noise plus kT/C |
-| Settling 2 us after the sample edge | at most 0.5 mV | 0.0124 mV | ff, 125 C | extracted core |
-| Hold droop over 100 us | at most 2 mV | 0.090 mV | ff, 125 C | extracted core |
-| Phase margin, integrator | at least 60 deg | 66.2 deg | ff, -40 C | schematic with extracted wire loads |
-| Phase margin, follower | at least 60 deg | 80.6 deg | ff, 125 C | schematic with extracted wire loads |
-| Phase margin, inverter | at least 60 deg | 76.0 deg | ff, 125 C | schematic with extracted wire loads |
-| Phase margin, hold buffers | at least 60 deg | 68.3 deg | ff, -40 C | schematic with extracted wire loads |
-| Supply current | at most 0.6 mA | 0.474 mA | tt | extracted core |
-| Model against the extracted core, full-scale Vdiff | at most 1% | 0.20% | ff | model against extracted core |
+| Dark rejection, 0 to 5 nA | at most 1 mV | 0.006 mV | ff | extracted core |
+| Dark rejection, 8 mismatch samples | at most 1 mV | 0.012 mV | tt, sample 3 | extracted core |
+| Integral nonlinearity, 2 to 100% | at most 0.2% of full scale | 0.0024% | ss | extracted core |
+| Dynamic range at zero light | at least 74 dB | 80.2 dB | tt | schematic with extracted wire loads, estimate from .noise plus every kT C |
+| Settling 2 us after the sample edge, against the output at 10 us and the hold's input at the edge | at most 0.5 mV | 0.297 mV | ff, -40 C | extracted core |
+| Hold droop over 100 us | at most 2 mV | 0.044 mV | ff, 125 C | extracted core |
+| Phase margin, integrator | at least 60 deg | 65.1 deg | ff, -40 C | schematic with extracted wire loads |
+| Phase margin, follower | at least 60 deg | 80.8 deg | ff, 125 C | schematic with extracted wire loads |
+| Phase margin, inverter | at least 60 deg | 76.6 deg | ff, 125 C | schematic with extracted wire loads |
+| Phase margin, hold buffers | at least 60 deg | 66.9 deg | ff, -40 C | schematic with extracted wire loads |
+| Supply current | at most 0.6 mA | 0.453 mA, 0.455 mA with the sequencer | tt | extracted core, sequencer from the flow's power report |
+| Model against the extracted core, full-scale Vdiff | at most 1% | 0.21% | ff | model against extracted core |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | no corner | RTL and synthesised netlist in Icarus |
 | Sequencer flow, routing violations | none | 0 | slow and fast logic corners | OpenROAD flow |
-| Sequencer flow, setup and hold slack with a 5% derate | at least 0 ns | 499.46 ns setup, 0.097 ns hold | slow (setup), fast (hold) | OpenROAD flow |
+| Sequencer flow, setup and hold slack with a 5% derate | at least 0 ns | 499.45 ns setup, 0.096 ns hold | slow (setup), fast (hold) | OpenROAD flow |
 | Dynamic range, stretch | at least 80 dB | 80.2 dB | tt | as the dynamic range row |
-| Dark rejection 0 to 20 nA at 125 C, stretch | at most 2 mV | 0.024 mV | ff, 125 C | extracted core |
+| Dark rejection 0 to 20 nA at 125 C, stretch | at most 2 mV | 0.026 mV | ff, 125 C | extracted core |
 
 The project's own configuration adds these rows, at every corner unless stated:
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Pulsed light, a 12.8 us PWM pulse against the same pulse mid-window | at most 0.2% | 0.121% | ff | extracted core |
-| Over-range recovery, two full-scale readings after one at four times full scale | at most 0.5 mV | 0.012 mV | ff | extracted core |
-| Offset, zero-light Vdiff, 8 mismatch samples at tt | at most 20 mV | 11.25 mV | tt, sample 6 | extracted core |
-| Dark rejection of the core alone (signoff/core.toml) | at most 1 mV | 0.004 mV | ff | extracted core, Magic's netlist before the finger merge |
+| Pulsed light, a 12.8 us PWM pulse against the same pulse mid-window | at most 0.2% | 0.112% | ff | extracted core |
+| Over-range recovery, two full-scale readings after one at four times full scale | at most 0.5 mV | 0.0018 mV | ss | extracted core |
+| Offset, zero-light Vdiff at 32 pF, 8 mismatch samples at tt | at most 20 mV | 11.2 mV | tt, sample 8 | extracted core |
+| Offset, zero-light Vdiff at 8 pF, 8 mismatch samples at tt | at most 20 mV | 17.6 mV | tt, sample 8 | extracted core |
+| Summing-node leak at 8 pF, zero light | -10 to 10 pA | -2.97 pA | ff | integrator schematic |
+| Vdiff error of a 20% leak difference at 8 pF and 128 us | -1 to 1 mV | -0.020 mV | ff | extracted core |
+| Dark rejection of the core alone (signoff/core.toml) | at most 1 mV | 0.003 mV | ff | extracted core, Magic's netlist before the finger merge |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds the reset and steering kT/C of both integrators. The model bench simulates the integrator, the single-to-differential stage, the hold and the supply as schematic blocks at each corner, runs the real-number model `model/channel.sv` with those parameters in Icarus, and compares its full-scale Vdiff with one frame of the channel on transistors with the extracted core. `signoff/pending` is empty: every row is built and met, and both configurations ended SIGNOFF PASS in that run, with the three planted faults of the channel and the layout fault of the core caught. The datasheet, `doc/datasheet.rst`, gives every figure with its corner and source, and `doc/model_records.rst` holds the records that run on the model (linearity over 50 levels, full scale at all 32 settings and PWM light over a whole period of phase).
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds, for both integrators, the reset kT C, the kT C of all four steering moves of a window and the op-amp noise on the summing node that each leaving capacitor freezes, with the integrator op-amps' flicker counted at the gain it sees over a frame. Counted this way the channel first read 79.2 dB (signoff sim of the noise bench at tt on the circuit of commit 13a6572, schematic with wire loads). The 16 pF hold capacitors, with the 8-cycle stop that lets their longer lag die out, and hold buffers whose noise sits in their input pairs brought it to 80.2 dB. The offset at 8 pF is the integrators' offset difference multiplied by 6.5, and its 8 samples have a standard deviation of 9.0 mV against the 20 mV limit. The model bench simulates the integrator, the single-to-differential stage, the hold and the supply as schematic blocks at each corner, runs the real-number model `model/channel.sv` with those parameters in Icarus, and compares its full-scale Vdiff with one frame of the channel on transistors with the extracted core. `signoff/pending` is empty: every row is built and met, and both configurations ended SIGNOFF PASS in that run, with the three planted faults of the channel and the layout fault of the core caught. The datasheet, `doc/datasheet.rst`, gives every figure with its corner and source, and `doc/model_records.rst` holds the records that run on the model (linearity over 50 levels, full scale at all 32 settings and PWM light over a whole period of phase).
 
-PWM light reads the same wherever its pulse falls in the window, because the window closes four cycles before the sample edge and the held value is taken from integrators that stand still. The bench `pwm_phase` reads a 12.8 us pulse of 1.25 uA mid-window, ending at the window's close, split across both edges and starting at the open. The pulse that ends at the close reads lowest, because the light still on leaves its input error on the parked diode.
+PWM light reads the same wherever its pulse falls in the window, because the window closes eight cycles before the sample edge and the held value is taken from integrators that stand still. The bench `pwm_phase` reads a 12.8 us pulse of 1.25 uA mid-window, ending at the window's close, split across both edges and starting at the open. The pulse that ends at the close reads lowest, because the light still on leaves its input error on the parked diode.
 
 ## Layout
 
@@ -85,13 +88,13 @@ The core, both integrators and the single-to-differential stage, is drawn by the
 | out_p, out_n | output | 0.9 to 2.4 V | Held outputs into 5 pF each |
 | valid | output | dvdd | High while out_p and out_n hold a settled result |
 
-The first frame starts on the third rising clock edge after rst_n rises. A frame is T + 10 cycles: 4 cycles of reset, 1 settle cycle, the window of T cycles in which integrate is high, 4 stop cycles with both diodes parked, the sample edge (track falls) and one gap cycle. track rises 8 cycles before the window closes. valid rises two cycles after the sample edge and falls when the next track rises.
+The first frame starts on the third rising clock edge after rst_n rises. A frame is T + 14 cycles: 4 cycles of reset, 1 settle cycle, the window of T cycles in which integrate is high, 8 stop cycles with both diodes parked, the sample edge (track falls) and one gap cycle. track rises 8 cycles before the window closes. valid rises two cycles after the sample edge and falls when the next track rises.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| ip/ | One SPICE subcircuit a block: bias, ota_n, ota_p, opamp_s2d, integrator, s2d, sample_hold, level_shifter, core and channel |
+| ip/ | One SPICE subcircuit a block: bias, ota_n, ota_p, ota_hold_n, opamp_s2d, integrator, s2d, sample_hold, level_shifter, core and channel |
 | rtl/ | The sequencer in SystemVerilog |
 | model/ | The real-number model of the channel, its frame testbench, the sequencer's self-checking testbench and reset test, and the script of the model records |
 | flow/ | The OpenROAD flow script of the sequencer, its settings and constraints |
