@@ -40,7 +40,7 @@ Level shifter at its design point (DR-4)
    A 1 MHz transient with a kit buffer cell on dvdd, 0.5 pF on each output, vdda = 3.6 V and -40 C toggles both outputs at dvdd = 1.08 V, with out rising in 3.32 ns and falling in 3.70 ns at ss (2.58 and 3.35 ns at sf). The lowest dvdd that still toggles is 0.86 V at ss and 0.84 V at sf. The falling input edge, through the common-gate device, fails first.
 
 Undershoot at the latch node
-   In the channel bench the largest gate-source voltage of any hv device was 3.87 V at ff, 3.6 V and 125 C (3.93 V at -40 C in the crossings run, 3.63 V at tt with 3.3 V). The node is na of each level shifter. When the input falls, xn1 turns off and pushes its channel charge into na while the latch PMOS xp1 is still off, so na fell 0.25 to 0.32 V below vssa for about a nanosecond and put vdda plus that on the gate of the driver PMOS xp3. A cascode on xn1 alone still left 0.13 V. An NMOS keeper on na gated by nb (2/0.6 um) now holds na until xn2 has pulled nb down, which leaves 16 to 42 mV of undershoot over the corners in hand runs of the shifter with a kit buffer driving it, and 82 mV in the channel at ff, 3.0 V and 125 C (crossings run). What remains above vdda is the overshoot of na when the input rises, 55 to 78 mV for less than a nanosecond, which nb couples in through xp1 and the keeper while it follows the input up through xn2. The keeper holds na against the latch while nb is only part way down, so the lowest dvdd that still toggles at ss, -40 C and 3.6 V rose from 0.86 to 0.93 V, which leaves 0.15 V below the 1.08 V design point.
+   In the channel bench the largest gate-source voltage of any hv device was 3.87 V at ff, 3.6 V and 125 C (3.93 V at -40 C in the crossings run, 3.63 V at tt with 3.3 V). The node is na of each level shifter. When the input falls, xn1 turns off and pushes its channel charge into na while the latch PMOS xp1 is still off, so na fell 0.25 to 0.32 V below vssa for about a nanosecond and put vdda plus that on the gate of the driver PMOS xp3. A cascode on xn1 alone still left 0.13 V. An NMOS keeper on na gated by nb (2/0.6 um) now holds na until xn2 has pulled nb down, which leaves 16 to 42 mV of undershoot over the corners in hand runs of the shifter with a kit buffer driving it, and 82 mV in the channel at ff, 3.0 V and 125 C (crossings run). What remains above vdda is the overshoot of na when the input rises, 55 to 78 mV for less than a nanosecond, which nb couples in through xp1 and the keeper while it follows the input up through xn2. The residue is a capacitive kick and was not mended: a cascode on xn1 with the keeper still left 22 to 54 mV of overshoot, and 20 fF more on na, which slows the fall of out by 2 ns, still left 28 to 69 mV over the corners. The keeper holds na against the latch while nb is only part way down, so the lowest dvdd that still toggles at ss, -40 C and 3.6 V rose from 0.86 to 0.93 V, which leaves 0.15 V below the 1.08 V design point.
 
 Sample-and-hold
 ---------------

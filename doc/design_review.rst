@@ -126,7 +126,7 @@ The plan of the channel was read by reviewers who had only the specification and
      - The largest gate-source voltage reached 3.87 V at ff, 3.6 V and 125 C (3.93 V at -40 C), from the latch node na of the level shifters undershooting vssa when the input falls.
      - Reliability
      - An NMOS keeper on na, gated by nb, holds na until the common-gate pull-down has moved nb. The undershoot fell to 16 to 42 mV in hand runs of the shifter and to 82 mV in the channel at ff, 3.0 V and 125 C (crossings run). An overshoot of na when the input rises, 55 to 78 mV for less than a nanosecond, remains, and the lowest dvdd that toggles at ss rose from 0.86 to 0.93 V.
-     - Partly covered: the channel bench prints ``max_gate_source_v`` and names the device, 3.67 V at ff, 3.6 V and 125 C on a level shifter's driver NMOS, gate na 74 mV above vdda for less than a nanosecond (CI run of commit 626b671). The remaining overshoot above vdda is stated in the datasheet's gate-stress section.
+     - Partly covered: the channel bench prints ``max_gate_source_v`` and names the device, 3.67 V at ff, 3.6 V and 125 C on a level shifter's driver NMOS, gate na 74 mV above vdda for less than a nanosecond (CI run of commit 626b671). The remaining excursion beyond the rails, at most 83 mV over the crossings, is stated in the datasheet's gate-stress section. Three ways were tried on it (keeper sizes, a cascode on the input pull-down, more capacitance on na), and none brought it to zero, because nb follows the input edge up through the common-gate pull-down and couples into na.
    * - DR-21
      - The supply row counted the level-shifter inputs on dvdd, but the co-simulated sequencer draws no current.
      - A stated figure leaves a part out
