@@ -130,4 +130,4 @@ Run one bench while you work, for example the channel at the typical corner with
 signoff sim signoff/mitlux.toml channel --corner tt_3v3_27c
 ```
 
-The records that are too long for CI are make targets, and each writes its results whether they pass or fail. `make records` runs the model records into `doc/model_records.rst` (about 20 minutes). `make curves` runs the dark-current curve on transistors at three temperatures (about an hour on 8 cores). `make plots` then draws the datasheet's curves from the last sign-off run, the records and the curves. `make crossings` runs each block's shortest bench once at the crossings of the corners (about an hour on 8 cores) and writes its summary to `build/crossings/summary.txt`.
+The records that are too long for CI are make targets, and each writes its results whether they pass or fail. `make records` runs the model records into `doc/model_records.rst` (about 12 minutes). `make curves` runs the dark-current curve on transistors at three temperatures (about an hour on 8 cores). `make plots` then draws the datasheet's curves from the last sign-off run, the records and the curves. `make crossings` runs each block's shortest bench once at the crossings of the corners (about 35 minutes on 8 cores) and writes its summary to `build/crossings/summary.txt`.
