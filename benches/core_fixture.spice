@@ -9,8 +9,8 @@
 * frame times of the sequencer, first frame at 10.5 us, window set by the deck
 .param frame_start = 10.5u
 .param frame = {window + 14u}
-.param reset_end = {frame_start + 4u}
-.param window_open = {frame_start + 5u}
+.param reset_end = {frame_start + 5u}
+.param window_open = {reset_end}
 .param window_close = {window_open + window}
 .param sample_edge = {window_close + 8u}
 .param track_start = {window_close - 8u}

@@ -3,7 +3,7 @@
 .include ip/integrator.spice
 
 * state of the run
-.param banks_on=1 treset=2u topen=3u step=0 tstep=6u
+.param banks_on=1 treset=3u topen=3u step=0 tstep=6u
 
 * supply, vcm and bias
 vvdda vdda 0 {vdd}
@@ -13,7 +13,8 @@ ibias vdda ibias {10u + 0}
 ribias vdda ibias 100meg
 xbias ibias vbn vbp vbcn vbcp vdda 0 bias
 
-* reset until treset, integrate from topen, both with 5 ns edges
+* reset until treset, integrate from topen, both with 5 ns edges, as the sequencer's
+* window opens on the edge on which reset falls
 vreset reset 0 pwl(0 {vdd} {treset} {vdd} {treset + 5n} 0)
 vresetb resetb 0 pwl(0 0 {treset} 0 {treset + 5n} {vdd})
 vintegrate integrate 0 pwl(0 0 {topen} 0 {topen + 5n} {vdd})

@@ -4,8 +4,8 @@
 
 .param banks_on = 1
 .param light = 0
-.param reset_end = 14.5u
-.param window_open = 15.5u
+.param reset_end = 15.5u
+.param window_open = {reset_end}
 .param window_close = 143.5u
 .csparam window_open = {window_open}
 .csparam window_close = {window_close}

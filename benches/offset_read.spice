@@ -6,9 +6,16 @@
 * keep the lit diode dark
 ilit pd_lit 0 {0 + 0}
 
+* pull the tint_sel lines low against the fixture's 1 kOhm pull-ups, T = 16 us
+* A zero-light read at tt does not depend on the window, and a short frame lets
+* 32 samples run in CI.
+rtint0_low tint0 0 10
+rtint1_low tint1 0 10
+rtint2_low tint2 0 10
+
 .control
 save v(out_p) v(out_n) v(valid) v(en1_lv) v(en2_lv) v(en3_lv)
-tran 50n 156u
+tran 50n 52u
 let vdiff = v(out_p) - v(out_n)
 
 * read Vdiff at the first valid edge

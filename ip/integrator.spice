@@ -20,20 +20,29 @@ xarray pd sum out vcm reset resetb integrate integrateb en1 en1b en2 en2b en3 en
 * because its terminals all sit at vcm and a PMOS gated at vdda would leak into
 * the summing node.
 xsteern pd integrate sum vssa sg13_hv_nmos w=30u l=0.6u ng=4 ; 255 Ohm at ss and -40 C, 390 Ohm at ss and 125 C
-xdparkn vcm integrateb pd vssa sg13_hv_nmos w=3u l=0.6u ; holds the parked diode's bias, carries at most 0.5 uA
+
+* parked diode, on the op-amp output through reset and on vcm through stop and gap
+* In reset the output sits at the summing node's own level, offset included, so the
+* diode joins the summing node with no step and the op-amp's offset is not moved onto
+* Cf. The output also takes the diode's current, so none flows in the reset switch.
+xdparkn dmid integrateb pd vssa sg13_hv_nmos w=6u l=0.6u ng=2 ; carries up to 1 uA at full scale with T = 16 us
+xdrestn out reset dmid vssa sg13_hv_nmos w=3u l=0.6u ; on the low-impedance output, small
+xdvcmn vcm resetb dmid vssa sg13_hv_nmos w=3u l=0.6u ; same as a bank park switch
 
 * steering swap, parking side
 * The parking capacitor stands in for the diode while it is parked, so the loop keeps
-* about the integrating feedback factor in reset and stop. While integrating it is held at vcm.
+* about the integrating feedback factor in reset and stop. While integrating its plate
+* floats and keeps the summing node's level, so the charge it takes away as the window
+* opens comes back as it closes.
 xpsteern park integrateb sum vssa sg13_hv_nmos w=10u l=0.6u ng=2 ; same as a bank switch
-xpparkn vcm integrate park vssa sg13_hv_nmos w=3u l=0.6u ; same as a bank park switch
 xcpa park vcm cap_cmim w=36.5u l=36.5u ; 2.0 pF unit of the array, top plate toward the summing node
 xcpb park vcm cap_cmim w=36.5u l=36.5u
 xcpc park vcm cap_cmim w=36.5u l=36.5u
 xcpd park vcm cap_cmim w=36.5u l=36.5u
 
 * reset switch across the array
-* Its source is the summing node at vcm, so it keeps 1.5 V of drive with vint saturated.
+* Its source is the summing node at vcm, so it keeps 1.5 V of drive with vint saturated
+* on its drain.
 xrstn sum reset out vssa sg13_hv_nmos w=5u l=0.6u ; 1.35 kOhm at ss and -40 C, rated L for vdda on the gate
 
 * bank 0, always selected, with its park switch held off so that it carries the same junctions as the others

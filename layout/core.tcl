@@ -151,8 +151,9 @@ set switch_columns {
     park2  en2b       3   1 {bank2 vcm}
     park1  en1b       3   1 {bank1 vcm}
     park0  vssa       3   1 {bank0 vcm}
-    ppark  integrate  3   1 {park vcm}
-    dpark  integrateb 3   1 {pd vcm}
+    dvcm   resetb     3   1 {vcm dmid}
+    dpark  integrateb 3   2 {dmid pd dmid}
+    drest  reset      3   1 {dmid out}
     steer  integrate  7.5 4 {pd sum pd sum pd}
     psteer integrateb 5   2 {park sum park}
     rst    reset      5   1 {out sum}
@@ -162,6 +163,9 @@ set switch_columns {
     sel3   en3        5   2 {bank3 sum bank3}
 }
 
+# A short track that shares the level of another, their spans apart
+set switch_shared {dmid sum}
+
 # The block has no PMOS. Its one line over the band is vssa, which feeds the
 # plate that ties the array's ring.
 set switch_plines {vssa}
@@ -169,6 +173,7 @@ set switch_band 9.2
 set nmos_l 0.6
 
 proc switch_track {net} {
+    if {[dict exists $::switch_shared $net]} {set net [dict get $::switch_shared $net]}
     set index [lsearch $::switch_tracks $net]
     if {$index < 0} {error "switch block has no track $net"}
     return [expr {1.0 + 0.9 * $index}]
@@ -247,9 +252,14 @@ proc switch_block {prefix bus tops exits} {
         lassign [dict get $spans $net] a b
         dict set spans $net [list $a $u]
     }
-    foreach net $::switch_tracks {
+    foreach net [concat $::switch_tracks [dict keys $::switch_shared]] {
         lassign [dict get $spans $net] a b
         lhwire metal3 [switch_track $net] [expr {$a - 0.25}] [expr {$b + 0.25}] 0.4
+    }
+    foreach {net other} $::switch_shared {
+        lassign [dict get $spans $net] a b
+        lassign [dict get $spans $other] c d
+        if {$b + 0.5 + 0.21 > $c && $d + 0.5 + 0.21 > $a} {error "tracks $net and $other overlap"}
     }
 
     # run the gate stubs

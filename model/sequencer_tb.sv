@@ -4,8 +4,7 @@
 
 module sequencer_tb;
 
-    localparam int  RESET_CYCLES  = 4;
-    localparam int  SETTLE_CYCLES = 1;
+    localparam int  RESET_CYCLES  = 5;
     localparam int  TRACK_CYCLES  = 8;
     localparam int  STOP_CYCLES   = 8;
     localparam int  GAP_CYCLES    = 1;
@@ -18,7 +17,7 @@ module sequencer_tb;
     // takes up to 0.13% off at T = 16 us, so 0.3% passes it and catches the cycle.
     localparam real VDIFF_TOLERANCE = 0.003;
 
-    typedef enum {PRE_FRAME, RESET_PHASE, SETTLE_PHASE, WINDOW_PHASE, STOP_PHASE, GAP_PHASE} phase_t;
+    typedef enum {PRE_FRAME, RESET_PHASE, WINDOW_PHASE, STOP_PHASE, GAP_PHASE} phase_t;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -118,7 +117,7 @@ module sequencer_tb;
     endtask
 
     // Latch the settings and set the light to full scale
-    // Light changes only in the reset phase, while both diodes are parked.
+    // Light changes only in the reset phase, while neither diode is on its summing node.
     task automatic start_frame();
         frames++;
         frame_cycle = 0;
@@ -146,8 +145,7 @@ module sequencer_tb;
             phase_left--;
             if (phase_left == 0) begin
                 case (phase)
-                    RESET_PHASE:  enter(SETTLE_PHASE, SETTLE_CYCLES);
-                    SETTLE_PHASE: enter(WINDOW_PHASE, window_cycles);
+                    RESET_PHASE:  enter(WINDOW_PHASE, window_cycles);
                     WINDOW_PHASE: enter(STOP_PHASE, STOP_CYCLES);
                     STOP_PHASE: begin
                         enter(GAP_PHASE, GAP_CYCLES);
@@ -190,7 +188,8 @@ module sequencer_tb;
     realtime valid_rise_ns = -1;
     int cycle_count = 0;
     int last_reset_cycle = -10;
-    int last_active_cycle = -10;
+    int last_integrate_cycle = -10;
+    int last_track_cycle = -10;
     int aborts = 0;
 
     always @(posedge clk) clock_edge_ns = $realtime;
@@ -210,7 +209,8 @@ module sequencer_tb;
         track_rise_ns = -1;
         track_fall_ns = -1;
         valid_rise_ns = -1;
-        last_active_cycle = -10;
+        last_integrate_cycle = -10;
+        last_track_cycle = -10;
         #1;
         check(reset === 1'b1 && integrate === 1'b0 && track === 1'b0 && valid === 1'b0,
               $sformatf("rst_n fell, outputs reset %b integrate %b track %b valid %b, expected 1 0 0 0",
@@ -234,21 +234,31 @@ module sequencer_tb;
                   $sformatf("%s: en is %b, expected %b", where(), en, en_expected()));
         end
 
-        // Keep reset one cycle away from integrate and track
-        // An abort by rst_n drops track and raises reset together, as the ports require,
-        // so the records are cleared there.
+        // Keep reset off integrate and one cycle away from track
+        // Integrate rises on the edge on which reset falls, and reset falls on no other
+        // edge. Reset still rises a cycle or more after integrate falls. An abort by rst_n
+        // drops track and raises reset together, as the ports require, so the records are
+        // cleared there.
         if (reset === 1'b1) begin
             check(integrate !== 1'b1 && track !== 1'b1,
                   $sformatf("%s: reset overlaps integrate or track", where()));
-            check(last_active_cycle < cycle_count - 1,
+            check(last_integrate_cycle < cycle_count - 1 && last_track_cycle < cycle_count - 1,
                   $sformatf("%s: reset rose with no cycle after integrate or track", where()));
-            last_reset_cycle = cycle_count;
+        end else if (last_reset_cycle == cycle_count - 1) begin
+            check(integrate === 1'b1 && last_integrate_cycle < cycle_count - 1,
+                  $sformatf("%s: reset fell with no rise of integrate", where()));
         end
-        if (integrate === 1'b1 || track === 1'b1) begin
+        if (integrate === 1'b1 && last_integrate_cycle < cycle_count - 1) begin
+            check(reset === 1'b0 && last_reset_cycle == cycle_count - 1,
+                  $sformatf("%s: integrate rose on an edge on which reset did not fall", where()));
+        end
+        if (track === 1'b1) begin
             check(last_reset_cycle < cycle_count - 1,
-                  $sformatf("%s: integrate or track rose with no cycle after reset", where()));
-            last_active_cycle = cycle_count;
+                  $sformatf("%s: track rose with no cycle after reset", where()));
         end
+        if (reset === 1'b1) last_reset_cycle = cycle_count;
+        if (integrate === 1'b1) last_integrate_cycle = cycle_count;
+        if (track === 1'b1) last_track_cycle = cycle_count;
     end
 
     // Let outputs move only on a clock edge or as rst_n falls
@@ -295,12 +305,19 @@ module sequencer_tb;
         end
     end
 
+    // Reset falls at the same edge, so it is read 1 ns later
     always @(posedge integrate) begin
+        realtime rise_ns;
         if (rst_n === 1'b1) begin
-            check(cycles_since(reset_fall_ns, SETTLE_CYCLES),
+            rise_ns = $realtime;
+            integrate_rise_ns = rise_ns;
+            check(cycles_since(frame_start_ns, RESET_CYCLES),
                   $sformatf("%s: integrate rose %s, expected %0d us", where(),
-                            since(reset_fall_ns, "the fall of reset"), SETTLE_CYCLES));
-            integrate_rise_ns = $realtime;
+                            since(frame_start_ns, "the frame start"), RESET_CYCLES));
+            #1;
+            check(reset === 1'b0 && reset_fall_ns == rise_ns,
+                  $sformatf("%s: integrate rose %s, expected on the same edge", where(),
+                            since(reset_fall_ns, "the fall of reset")));
         end
     end
 
@@ -395,17 +412,17 @@ module sequencer_tb;
         int cycle;
         frame = frames;
 
-        // Pick reset, settle, window, window with track, stop or gap
+        // Pick reset, the last reset cycle, window, window with track, stop or gap
         case (point)
             0: cycle = 2;
-            1: cycle = RESET_CYCLES;
-            2: cycle = RESET_CYCLES + SETTLE_CYCLES + (window_cycles - TRACK_CYCLES) / 2;
-            3: cycle = RESET_CYCLES + SETTLE_CYCLES + window_cycles - 2;
-            4: cycle = RESET_CYCLES + SETTLE_CYCLES + window_cycles + 1;
-            default: cycle = RESET_CYCLES + SETTLE_CYCLES + window_cycles + STOP_CYCLES;
+            1: cycle = RESET_CYCLES - 1;
+            2: cycle = RESET_CYCLES + (window_cycles - TRACK_CYCLES) / 2;
+            3: cycle = RESET_CYCLES + window_cycles - 2;
+            4: cycle = RESET_CYCLES + window_cycles + 1;
+            default: cycle = RESET_CYCLES + window_cycles + STOP_CYCLES;
         endcase
         if (point >= 2) begin
-            wait_frame_cycle(RESET_CYCLES + SETTLE_CYCLES);
+            wait_frame_cycle(RESET_CYCLES);
             #599;
             tint_sel = tint[2:0] ^ 3'd7;
             cap_sel = cap[1:0] ^ 2'd3;
@@ -466,9 +483,9 @@ module sequencer_tb;
         abort_at(2, 3, 0, 3);
         abort_at(RESET_CYCLES, 2, 0, 1);
         abort_at(9, 3, 7, 3);
-        abort_at(RESET_CYCLES + SETTLE_CYCLES + window_cycles - 2, 1, 0, 0);
-        abort_at(RESET_CYCLES + SETTLE_CYCLES + window_cycles + 2, 4, 7, 2);
-        abort_at(RESET_CYCLES + SETTLE_CYCLES + window_cycles + STOP_CYCLES, 2, 0, 2);
+        abort_at(RESET_CYCLES + window_cycles - 2, 1, 0, 0);
+        abort_at(RESET_CYCLES + window_cycles + 2, 4, 7, 2);
+        abort_at(RESET_CYCLES + window_cycles + STOP_CYCLES, 2, 0, 2);
 
         // Pulse rst_n between two edges while valid is high
         wait_frame_cycle(8);

@@ -14,8 +14,7 @@ module sequencer (
     output logic       valid
 );
 
-    localparam logic [7:0] RESET_CYCLES  = 8'd4;
-    localparam logic [7:0] SETTLE_CYCLES = 8'd1;
+    localparam logic [7:0] RESET_CYCLES  = 8'd5;
     localparam logic [7:0] STOP_CYCLES   = 8'd8;
     localparam logic [7:0] TRACK_CYCLES  = 8'd8;
 
@@ -43,9 +42,10 @@ module sequencer (
     assign run_n = release_sync[1];
 
     // Decode the latched window
-    // The last cycle of a frame is the gap after the sample edge.
+    // The window opens on the edge on which reset falls, and the last cycle of a frame is
+    // the gap after the sample edge.
     assign window       = {1'b0, tint_held, 4'b0000} + 8'd16;
-    assign open_cycle   = RESET_CYCLES + SETTLE_CYCLES;
+    assign open_cycle   = RESET_CYCLES;
     assign close_cycle  = open_cycle + window;
     assign track_cycle  = close_cycle - TRACK_CYCLES;
     assign sample_cycle = close_cycle + STOP_CYCLES;
