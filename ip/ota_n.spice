@@ -6,8 +6,8 @@
 XMT tail vbn vssa vssa sg13_hv_nmos w=96u l=8u ng=12 ; six NMOS units, 60 uA, so the integrators' pair keeps 0.45 mS hot
 
 * input pair
-XM1 fa inp tail vssa sg13_hv_nmos w=200u l=1u ng=20 ; near weak inversion for gm, 200 um2 for flicker noise, small gate on the summing node
-XM2 fb inn tail vssa sg13_hv_nmos w=200u l=1u ng=20 ; matched to XM1
+XM1 fa inp tail vssa sg13_hv_nmos w=400u l=2u ng=20 ; W/L of 200 near weak inversion for gm, 800 um2 to halve the offset spread
+XM2 fb inn tail vssa sg13_hv_nmos w=400u l=2u ng=20 ; matched to XM1
 
 * folding sources
 XMP1 fa vbp vdda vdda sg13_hv_pmos w=180u l=4u ng=15 ; 3.75 PMOS units, 37.5 uA, 720 um2 because its flicker noise dominates

@@ -152,8 +152,8 @@ set switch_columns {
     park1  en1b       3   1 {bank1 vcm}
     park0  vssa       3   1 {bank0 vcm}
     dvcm   resetb     3   1 {vcm dmid}
-    dpark  integrateb 3   2 {dmid pd dmid}
-    drest  reset      3   1 {dmid out}
+    dpark  integrateb 7.5 4 {dmid pd dmid pd dmid}
+    drest  reset      7.5 4 {dmid out dmid out dmid}
     steer  integrate  7.5 4 {pd sum pd sum pd}
     psteer integrateb 5   2 {park sum park}
     rst    reset      5   1 {out sum}

@@ -377,18 +377,24 @@ proc check_fingers {} {
     }
 }
 
-# Wire each band, then draw the substrate and well rails and the NWell
-proc wire_cell {bands} {
+# Wire each band, then draw the substrate and well rails and the NWell.
+# Every rail above the bottom one rises by lift, for a cell whose bands
+# over the input pair sit that much higher.
+proc wire_cell {bands {lift 0.0}} {
     set width $::cell_width
     say "wiring the bands"
     foreach name $bands {
         wire_band $name
     }
+    set ::cell_top [expr {73.12 + $lift}]
     rail bottom vssa ptap 0.3 1.3 0.75 [expr {$width - 0.75}] 0 1.3
-    rail middle vssa ptap 37.3 38.3 0.75 [expr {$width - 0.75}] 37.3 38.3
-    rail well vdda ntap 40.0 41.0 1.0 [expr {$width - 1.0}] 40.0 41.0
-    rail top vdda ntap 71.5 72.5 1.0 [expr {$width - 1.0}] 71.5 73.12
-    rect nwell 0 39.3 $width 73.12
+    set y [expr {37.3 + $lift}]
+    rail middle vssa ptap $y [expr {$y + 1.0}] 0.75 [expr {$width - 0.75}] $y [expr {$y + 1.0}]
+    set y [expr {40.0 + $lift}]
+    rail well vdda ntap $y [expr {$y + 1.0}] 1.0 [expr {$width - 1.0}] $y [expr {$y + 1.0}]
+    set y [expr {71.5 + $lift}]
+    rail top vdda ntap $y [expr {$y + 1.0}] 1.0 [expr {$width - 1.0}] $y $::cell_top
+    rect nwell 0 [expr {39.3 + $lift}] $width $::cell_top
 }
 
 # Label the ports at the edges
@@ -402,7 +408,7 @@ proc label_ports {inp_x inn_x out_x} {
         set y [line_y $name $net]
         pin $net metal2 0 [expr {$y - $half}] 0.4 [expr {$y + $half}]
     }
-    pin vdda metal2 0 71.5 0.4 73.12
+    pin vdda metal2 0 [expr {$::cell_top - 1.62}] 0.4 $::cell_top
     pin vssa metal2 0 0 0.4 1.3
 }
 

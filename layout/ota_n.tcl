@@ -3,8 +3,8 @@
 # Devices as in the schematic (drain gate source bulk kind w l ng)
 set devices {
     XMT  {tail vbn  vssa vssa n  96 8 12}
-    XM1  {fa   inp  tail vssa n 200 1 20}
-    XM2  {fb   inn  tail vssa n 200 1 20}
+    XM1  {fa   inp  tail vssa n 400 2 20}
+    XM2  {fb   inn  tail vssa n 400 2 20}
     XMP1 {fa   vbp  vdda vdda p 180 4 15}
     XMP2 {fb   vbp  vdda vdda p 180 4 15}
     XMC1 {xa   vbcp fa   vdda p  80 1  8}
@@ -31,14 +31,16 @@ proc draw {} {
 
     # Floorplan, from the bottom: substrate rail, input pair (gates down),
     # tail, NMOS mirror, substrate rail, then the NWell with the folding
-    # sources and PMOS cascodes between two well rails
+    # sources and PMOS cascodes between two well rails. The pair's 20 um
+    # fingers lift every band and rail above it by 10 um.
     set cell_width 102.7
     set centre [expr {$cell_width / 2}]
-    band pair 14.4 -1 10 {fa tail fb} {inn inp}
-    band sink 15.4 1 8 {vssa tail} {vbn}
-    band mirror 24.95 1 10 {xa ya vssa yb out} {xa vbcn}
-    band lower 42.0 1 12 {xa fa vdda fb out} {vbp vbcp}
-    band upper 56.35 1 12 {xa fa vdda fb out} {vbp vbcp}
+    set lift 10.0
+    band pair 24.4 -1 20 {fa tail fb} {inn inp}
+    band sink 25.4 1 8 {vssa tail} {vbn}
+    band mirror 34.95 1 10 {xa ya vssa yb out} {xa vbcn}
+    band lower 52.0 1 12 {xa fa vdda fb out} {vbp vbcp}
+    band upper 66.35 1 12 {xa fa vdda fb out} {vbp vbcp}
 
     # Place the input pair as 20 drains between tail sources. The order turns
     # into itself with XM1 and XM2 exchanged when read backwards, so both share
@@ -51,7 +53,7 @@ proc draw {} {
         lappend columns [device $name drain] tail
         lappend fingers $name $name
     }
-    unit pair [expr {$centre - 20 * 1.38}] XM1 $columns $fingers
+    unit pair [expr {$centre - 20 * 2.38}] XM1 $columns $fingers
 
     # place the tail with vssa sources at both ends
     say "placing the tail"
@@ -70,7 +72,7 @@ proc draw {} {
     place_folding {XMP1 XMP2 XMP2 XMP1 XMP1 XMP2 XMP2} XMP1 4.32 80.58
 
     check_fingers
-    wire_cell {pair sink mirror lower upper}
+    wire_cell {pair sink mirror lower upper} $lift
 
     say "running the trunks"
     # join the tail and the folding nodes, with fa and fb mirrored about the centre
