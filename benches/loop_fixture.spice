@@ -64,16 +64,16 @@ cpddark pd_dark 0 10p
 * wire loads of the drawn core, taken from its extraction
 * The loops are opened inside the core, so its schematic blocks stand here with the
 * capacitance that signoff's extraction of build/layout/core.gds puts on each net.
-cw_suma suma 0 93f
-cw_sumr sumr 0 93f
-cw_pdlit pd_lit 0 22f
-cw_pddark pd_dark 0 22f
-cw_vint vint 0 454f
-cw_vdvcm vdvcm 0 465f
+cw_suma suma 0 167f
+cw_sumr sumr 0 167f
+cw_pdlit pd_lit 0 27f
+cw_pddark pd_dark 0 27f
+cw_vint vint 0 526f
+cw_vdvcm vdvcm 0 538f
 cw_outputs vint vdvcm 277f
-cw_outp outp 0 60f
-cw_outn outn 0 38f
-cw_mid mid 0 37f
+cw_outp outp 0 117f
+cw_outn outn 0 39f
+cw_mid mid 0 96f
 
 * single-to-differential stage, both loops opened at the op-amp outputs
 xfollow vint outp amp_outp vbn vbp vbcn vbcp vdda 0 opamp_s2d

@@ -6,8 +6,8 @@
 XMT tail vbn vssa vssa sg13_hv_nmos w=32u l=8u ng=4 ; two NMOS units, 20 uA
 
 * input pair, inn on the mirror side because the output stage inverts
-XM1 fa inn tail vssa sg13_hv_nmos w=50u l=2u ng=5 ; weak inversion for gm, 100 um2, small gate for the pole at the inverter summing node
-XM2 fb inp tail vssa sg13_hv_nmos w=50u l=2u ng=5 ; matched to XM1
+XM1 fa inn tail vssa sg13_hv_nmos w=200u l=2u ng=20 ; 400 um2 for offset, deep in weak inversion for gm, its gate pole on the 25 kOhm inverter summing node sets the inverter margin
+XM2 fb inp tail vssa sg13_hv_nmos w=200u l=2u ng=20 ; matched to XM1
 
 * folding sources
 XMP1 fa vbp vdda vdda sg13_hv_pmos w=108u l=4u ng=9 ; 2.25 PMOS units, 22.5 uA, 432 um2 because its flicker noise dominates
@@ -28,7 +28,7 @@ XMO out o1 vdda vdda sg13_hv_pmos w=24u l=1u ng=3 ; moderate W/L keeps o1 low en
 XML out vbn vssa vssa sg13_hv_nmos w=56u l=8u ng=7 ; 3.5 NMOS units, 35 uA, so 17 uA of sink current leaves 18 uA in XMO
 
 * Miller compensation
-XCC o1 zc cap_cmim w=52u l=52u ; 4 pF, unity gain near 5 MHz as follower and 2.5 MHz as inverter
+XCC o1 zc cap_cmim w=63.2u l=63.2u ; 6 pF, the inverter keeps 60 degrees with the wide pair's gate pole on its summing node
 XRZ zc out vssa rppd w=1u l=30u b=0 ; 7.9 kOhm, above 1/gm of XMO even at 18 uA, keeps the zero in the left half plane
 
 .ends opamp_s2d

@@ -594,11 +594,12 @@ foreach {role facing} {follow 1 invert -1} {
     lvwire metal4 $pin_u(inp) $s2d_top $channel_feed 0.4
     lstack $pin_u(inp) [expr {$s2d_top + 0.2}] 3 4
 
-    # feed the bias from the integrator's channel
+    # feed the bias down the op-amp's outer edge
     set index 0
     foreach net $bias_nets {
-        set u [expr {$ota_x - 1.0 - 0.9 * $index}]
+        set u [expr {$s2d_x - 1.0 - 0.9 * $index}]
         lassign [opamp_pin $s2d $net $x $s2d_top $side -1] layer px py
+        stack [tx $u] [dict get $bus $net] 3 4
         stack [tx $u] $py 2 4
         vwire metal4 [tx $u] $py [dict get $bus $net] 0.4
         hwire metal2 $py [tx $u] $px 0.4

@@ -3,8 +3,8 @@
 # Devices as in the schematic (drain gate source bulk kind w l ng)
 set devices {
     XMT  {tail vbn  vssa vssa n  32 8 4}
-    XM1  {fa   inn  tail vssa n  50 2 5}
-    XM2  {fb   inp  tail vssa n  50 2 5}
+    XM1  {fa   inn  tail vssa n 200 2 20}
+    XM2  {fb   inp  tail vssa n 200 2 20}
     XMP1 {fa   vbp  vdda vdda p 108 4 9}
     XMP2 {fb   vbp  vdda vdda p 108 4 9}
     XMC1 {xa   vbcp fa   vdda p  80 1 8}
@@ -17,7 +17,7 @@ set devices {
     XML  {out  vbn  vssa vssa n  56 8 7}
 }
 # Miller capacitor, top plate on o1, and its nulling resistor
-set capacitor {w 52 l 52}
+set capacitor {w 63.2 l 63.2}
 set resistor {w 1 l 30}
 set cellname opamp_s2d
 set ports {inp inn out vbn vbp vbcn vbcp vdda vssa}
@@ -52,38 +52,43 @@ proc draw {} {
     set ::instance_count 0
     set ::trunks {}
 
-    # Floorplan, from the bottom: substrate rail, input pair and tail (gates
-    # down), output sink, NMOS mirror, substrate rail, then the NWell with the
+    # Floorplan, from the bottom: substrate rail, input pair (gates down),
+    # tail and output sink, NMOS mirror, substrate rail, then the NWell with the
     # folding sources, PMOS cascodes and output PMOS between two well rails.
-    # The nulling resistor and the Miller capacitor stand to the right.
-    set cap_x 105.1
-    set cap_y 36.5
-    set resistor_x 77.0
+    # The output trunk, the nulling resistor and the Miller capacitor stand to
+    # the right of the pair.
+    set pair_x 1.3
+    set centre [expr {$pair_x + 20 * 2.38}]
+    set out_x [expr {$pair_x + 40 * 2.38 + 0.8}]
+    set resistor_x [expr {$out_x + 3.5}]
     set resistor_y 19.0
-    set cell_width [expr {$cap_x + 26.6 + 0.5}]
-    set centre 15.58
-    band pair 14.4 -1 10 {fa tail fb vssa} {inn inp vbn}
-    band sink 15.4 1 8 {vssa out} {vbn}
+    set plate [expr {[dict get $::capacitor w] / 2.0 + 0.6}]
+    set cap_x [expr {$resistor_x + 1.5 + $plate}]
+    set cap_y 36.5
+    set cell_width [expr {$cap_x + $plate + 0.5}]
+    band pair 14.4 -1 10 {fa tail fb} {inn inp}
+    band sink 15.4 1 8 {vssa out tail} {vbn}
     band mirror 24.95 1 10 {xa ya vssa yb o1} {xa vbcn}
     band lower 42.0 1 12 {xa fa vdda fb o1} {vbp vbcp}
     band upper 56.35 1 12 {xa fa vdda fb o1 out} {vbp vbcp o1}
 
-    # Place the input pair with its drains in the order A B A B A B between tail
-    # sources, then the tail. The outer drains have one finger each, one of
-    # either device, so the ends need no dummy.
-    say "placing the input pair and tail"
-    set columns {fa}
+    # Place the input pair as 20 drains between tail sources. The order turns
+    # into itself with XM1 and XM2 exchanged when read backwards, so both share
+    # one centroid and each has one finger at an end, and no dummy is needed.
+    say "placing the input pair"
+    set columns {tail}
     set fingers {}
-    foreach name {XM1 XM2 XM1 XM2 XM1} {
-        lappend columns tail [device [expr {$name eq "XM1" ? "XM2" : "XM1"}] drain]
-        lappend fingers $name [expr {$name eq "XM1" ? "XM2" : "XM1"}]
+    foreach drain {A B A B A B B A B B A A B A A B A B A B} {
+        set name [string map {A XM1 B XM2} $drain]
+        lappend columns [device $name drain] tail
+        lappend fingers $name $name
     }
-    unit pair [expr {$centre - 5 * 2.38}] XM1 $columns $fingers
-    unit pair 31.66 XMT {vssa tail vssa tail vssa} {XMT XMT XMT XMT}
+    unit pair $pair_x XM1 $columns $fingers
 
-    # place the output sink with a vssa source at its left end
-    say "placing the output sink"
-    unit sink 1.3 XML {vssa out vssa out vssa out vssa out} {XML XML XML XML XML XML XML}
+    # place the tail, then the output sink with a drain at its right end
+    say "placing the tail and output sink"
+    set x [unit sink 1.3 XMT {vssa tail vssa tail vssa} {XMT XMT XMT XMT}]
+    unit sink $x XML {vssa out vssa out vssa out vssa out} {XML XML XML XML XML XML XML}
 
     place_mirror 1.3
 
@@ -108,7 +113,11 @@ proc draw {} {
     wire_cell {pair sink mirror lower upper}
 
     say "running the trunks"
-    # join the folding nodes, with fa and fb mirrored about the centre of the pair
+    # join the tail to its source, and the folding nodes with fa and fb
+    # mirrored about the centre of the pair
+    foreach x {12 24} {
+        route tail $x {pair sink}
+    }
     foreach offset {3 9} {
         route fa [expr {$centre - $offset}] {pair lower upper}
         route fb [expr {$centre + $offset}] {pair lower upper}
@@ -117,17 +126,16 @@ proc draw {} {
     # join the cascode drains to the mirror, o1 and the output
     route xa 57.0 {mirror:track mirror:line lower upper}
     set o1_x [route o1 71.0 {mirror lower upper:track upper:line}]
-    set out_x 73.5
     trunk out $out_x {sink upper 0}
 
     # tie the supplies
-    foreach x {5 18 31 44 60 73 90 110 130} {
+    foreach x {5 18 31 44 60 73 90 114 134 154} {
         route vdda $x {well lower upper top}
     }
-    foreach x {36 50 64} {
-        route vssa $x {bottom pair sink mirror middle}
+    foreach x {36 50 64 80} {
+        route vssa $x {sink mirror middle}
     }
-    foreach x {90 110 130} {
+    foreach x {114 134 154} {
         route vssa $x {bottom middle}
     }
 
@@ -136,15 +144,14 @@ proc draw {} {
         reach $name $net 0.2 line
         reach $name $net [expr {$cell_width - 0.2}] line
     }
-    route vbn 40.0 {pair:line sink:line}
     route vbp 1.0 {lower upper}
     route vbcp 2.0 {lower upper}
 
     # join the top plate to o1 through a TopMetal1 tab, TopVia1 and Metal4
-    set cap_left [expr {$cap_x - 26.6}]
+    set cap_left [expr {$cap_x - $plate}]
     set tab_y 50.0
     set island_x [expr {$cap_left - 1.0}]
-    rect metal6 [expr {$island_x - 0.7}] [expr {$tab_y - 1.0}] [expr {$cap_x - 25.0}] [expr {$tab_y + 1.0}]
+    rect metal6 [expr {$island_x - 0.7}] [expr {$tab_y - 1.0}] [expr {$cap_left + 1.6}] [expr {$tab_y + 1.0}]
     topvia $island_x $tab_y
     via4 $island_x $tab_y
     horizontal metal4 $o1_x $island_x $tab_y
@@ -163,8 +170,8 @@ proc draw {} {
     via2 $resistor_x $foot
 
     # bring the inputs to the bottom edge
-    set inn_x 13.98
-    set inp_x 16.33
+    set inn_x $centre
+    set inp_x [expr {$centre + 2.4}]
     trunk inn $inn_x {pair 0}
     trunk inp $inp_x {pair 0}
 
