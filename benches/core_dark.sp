@@ -5,6 +5,14 @@
 
 .include benches/core_fixture.spice
 
+* carry the supply ramp through at ss
+* On Magic's netlist of the core, whose fingers are not merged, the ramp stopped at
+* ss and -40 C on "timestep too small" at vdda once the diodes rested on the op-amp
+* outputs through reset. A 1 TOhm shunt on every node and more transient iterations
+* carry it through. The shunt draws about 1.5 pA from each summing node, the same on
+* both, so it cancels in Vdiff.
+.option rshunt=1e12 itl4=50
+
 * light the lit diode at full scale
 ilit pd_lit 0 {125n + 0}
 

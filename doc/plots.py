@@ -110,8 +110,8 @@ def dark_shift(curves, out):
 
 def noise_shares(run, out):
     values = figures(os.path.join(run, "spec", "noise", "tt_3v3_27c", "post.log"))
-    # The steering share is the sum of its four moves and the frozen op-amp share,
-    # which are drawn instead.
+    # The steering share is the sum of the diode's two moves and its frozen op-amp
+    # share, which are drawn instead.
     shares = {name[len("share_"):-len("_uv")].replace("_", " "): value
               for name, value in values.items()
               if name.startswith("share_") and name != "share_steering_uv"}
@@ -135,12 +135,16 @@ def pwm_phase(run, records, out):
                   [float(row["error_pct"]) for row in model], "-", label=f"{corner}, model")
         values = figures(os.path.join(run, "spec", "pwm_phase", corner, "run.log"))
         middle = values.get("vdiff_mid_window_v")
-        closing = values.get("vdiff_end_at_close_v")
-        if middle is None or closing is None:
+        # pulse starts of the bench's other three frames, the split one a period early
+        starts = {"vdiff_end_at_close_v": 128 - 12.8, "vdiff_split_v": 128 - 6.4,
+                  "vdiff_start_at_open_v": 0.0}
+        readings = [values.get(name) for name in starts]
+        if middle is None or None in readings:
             fail(f"the PWM run at {corner} lacks its readings")
-        axes.plot([128 - 12.8], [100 * (closing - middle) / middle], "o",
-                  label=f"{corner}, transistors, pulse ending at the close")
+        axes.plot(list(starts.values()), [100 * (value - middle) / middle for value in readings],
+                  "o", label=f"{corner}, transistors")
     axes.axhline(-0.2, color="red", linewidth=0.8)
+    axes.axhline(0.2, color="red", linewidth=0.8)
     axes.set_xlabel("Pulse start after the window opens (us)")
     axes.set_ylabel("Reading against mid-window (%)")
     axes.grid(True)
