@@ -1,7 +1,7 @@
 Mitlux datasheet
 ================
 
-Mitlux is a photocurrent-to-voltage channel for the RGB ambient-light sensor of an automotive lighting controller, on IHP SG13G2. It integrates the current of one photodiode on a switched cmim feedback capacitor and hands a held differential voltage to your ADC. A covered twin of the photodiode sits on an identical replica integrator, and the replica's output becomes the common mode of the single-to-differential stage, so the dark current of the lit diode cancels in the analog path up to 125 C. Both diodes sit at Vcm, so they see the same reverse bias at every temperature.
+Mitlux is a photocurrent-to-voltage channel for the RGB ambient-light sensor of an automotive lighting controller, on IHP SG13G2. It integrates the current of one photodiode on a switched cmim feedback capacitor and hands a held differential voltage to your ADC. A covered twin of the photodiode sits on an identical replica integrator, and the replica's output becomes the common mode of the single-to-differential stage, so the dark current of the lit diode cancels in the analog path up to 125 C. Both diodes sit at Vcm, so they see the same reverse bias at every temperature. The cancellation holds as far as the two diodes and the two summing nodes match and no light reaches the covered side, and the open cases under Known limitations say where the drawn channel does not yet ensure that.
 
 A 128 us window on 32 pF turns 125 nA into 0.5 V at the integrator and 1.0 V of Vdiff. The window and the capacitor are set by pins, so full scale runs from 31 nA to 1 uA.
 
@@ -95,17 +95,14 @@ Every edge falls on a rising edge of the 1 MHz clock. The first frame starts on 
      - Cycles
      - What happens
    * - Reset
-     - 4
-     - reset is high and both diodes are parked on Vcm. tint_sel and cap_sel are latched, and the capacitor banks change here only.
-   * - Settle
-     - 1
-     - reset falls and its charge injection settles.
+     - 5
+     - reset is high and both diodes rest on their op-amp outputs, which sit at the summing nodes' own level. tint_sel and cap_sel are latched, and the capacitor banks change here only.
    * - Window
      - T
-     - integrate is high and both diodes are on their summing nodes. track rises 8 cycles before the window closes, and valid falls with it.
+     - integrate rises on the edge on which reset falls and stays high, with both diodes on their summing nodes. track rises 8 cycles before the window closes, and valid falls with it.
    * - Stop
      - 8
-     - integrate is low, both diodes are parked and the integrators stand still while the hold settles.
+     - integrate is low, both diodes are parked on Vcm and the integrators stand still while the hold settles.
    * - Sample edge
      - 0
      - track falls. valid rises two cycles later.
@@ -167,15 +164,15 @@ Electrical characteristics
      - extracted
    * - Dark rejection, Vdiff move for a 0 to 5 nA dark step
      - at most 1 mV
-     - 0.0032 mV
-     - 0.006 mV
+     - 0.0026 mV
+     - 0.005 mV
      - ff
      - extracted
    * - Dark rejection, 8 mismatch samples
      - at most 1 mV
      - -
-     - 0.012 mV
-     - tt, sample 3
+     - 0.010 mV
+     - tt, sample 6
      - extracted
    * - Integral nonlinearity, 2 to 100% of full scale
      - at most 0.2% of full scale
@@ -185,14 +182,14 @@ Electrical characteristics
      - extracted
    * - Dynamic range at zero light
      - at least 74 dB
-     - 80.2 dB
-     - 80.2 dB
+     - 81.1 dB
+     - 81.1 dB
      - tt only
      - schematic with wire loads, estimate
    * - Settling, held output 2 us after the sample edge, against itself at 10 us and against the hold's input at the edge
      - at most 0.5 mV
      - 0.18 to 0.19 mV
-     - 0.297 mV
+     - 0.296 mV
      - ff, -40 C
      - extracted
    * - Hold droop over 100 us at 125 C
@@ -203,20 +200,20 @@ Electrical characteristics
      - extracted
    * - Phase margin, integrator op-amp
      - at least 60 deg
-     - 68.2 to 70.9 deg
-     - 65.1 deg
+     - 67.2 to 69.7 deg
+     - 63.9 deg
      - ff, -40 C
      - schematic with wire loads
    * - Phase margin, follower
      - at least 60 deg
-     - 86.3 to 100.1 deg
-     - 80.8 deg
+     - 86.8 to 103.4 deg
+     - 79.5 deg
      - ff, 125 C
      - schematic with wire loads
    * - Phase margin, inverter
      - at least 60 deg
-     - 80.1 to 85.6 deg
-     - 76.6 deg
+     - 72.7 to 76.1 deg
+     - 68.2 deg
      - ff, 125 C
      - schematic with wire loads
    * - Phase margin, hold buffers into 15 pF
@@ -233,56 +230,56 @@ Electrical characteristics
      - extracted, sequencer from the flow
    * - Model against the transistors, full-scale Vdiff
      - at most 1%
-     - 0.18%
-     - 0.21%
+     - 0.17%
+     - 0.19%
      - ff
      - model against extracted
    * - Pulsed light, 12.8 us pulse against the same pulse mid-window
      - at most 0.2% (project's row)
-     - 0.085%
-     - 0.112%
+     - 0.137%
+     - 0.153%
      - ff
      - extracted
    * - Over-range recovery after four times full scale
      - at most 0.5 mV (project's row)
      - 0.0001 mV
-     - 0.0018 mV
+     - 0.0017 mV
      - ss
      - extracted
-   * - Zero-light offset at 32 pF, 8 mismatch samples
+   * - Zero-light offset at 32 pF, 32 mismatch samples, T = 16 us
      - at most 20 mV (project's row)
-     - mean 1.2 mV
-     - 11.2 mV
-     - tt, sample 8
+     - mean -0.37 mV, standard deviation 2.21 mV
+     - 6.52 mV
+     - tt, sample 11
      - extracted
-   * - Zero-light offset at 8 pF, 8 mismatch samples
+   * - Zero-light offset at 8 pF, 32 mismatch samples, T = 16 us
      - at most 20 mV (project's row)
-     - mean 0.9 mV
-     - 17.6 mV
-     - tt, sample 8
+     - mean -0.36 mV, standard deviation 2.20 mV
+     - 6.54 mV
+     - tt, sample 11
      - extracted
    * - Summing-node leak at 8 pF, zero light
      - -10 to 10 pA (project's row)
-     - -0.025 pA
-     - -2.97 pA
+     - -0.11 pA
+     - -4.03 pA
      - ff
      - schematic
    * - Vdiff error of a 20% leak difference, 8 pF, 128 us
      - -1 to 1 mV (project's row)
-     - -0.0005 mV
-     - -0.020 mV
+     - -0.0014 mV
+     - -0.024 mV
      - ff
      - extracted
    * - Dark rejection of the core alone
      - at most 1 mV (core's row)
-     - 0.0025 mV
+     - 0.0021 mV
      - 0.003 mV
      - ff
      - extracted, unmerged
    * - Dark rejection, 0 to 20 nA at 125 C
      - at most 2 mV (stretch)
-     - 0.016 mV
-     - 0.026 mV
+     - 0.011 mV
+     - 0.020 mV
      - ff
      - extracted
    * - Sequencer bench and reset test
@@ -300,13 +297,13 @@ Electrical characteristics
    * - Sequencer flow, setup and hold slack, 5% derate
      - at least 0 ns
      - -
-     - 499.45 ns setup, 0.096 ns hold
-     - fast (hold)
+     - 499.46 ns setup, 0.102 ns hold
+     - slow (setup), fast (hold)
      - OpenROAD flow
 
-Every row was judged by ``signoff run signoff/mitlux.toml`` (the channel) or ``signoff run signoff/core.toml`` (the core alone) in the CI run of commit 626b671 (``.ci/run`` on a clean clone). The locked corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop and hot dark rows at 125 C. "Extracted" means transistors with the drawn core taken from Magic's extraction of its layout (capacitance only, parallel fingers merged) and the other blocks as schematics, the whole channel except in the settling, droop and leak-difference rows, which run the core alone or with the hold. The core's own row runs on Magic's netlist before the merge ("unmerged"). "Schematic with wire loads" means the op-amps in place with the extracted wire loads of the core, because the loop is opened inside it. The summing-node leak comes from the integrator alone as a schematic. The noise figure is an estimate from .noise of the integrating and tracking circuit from 1 Hz plus the kT C of reset and of all four steering moves, because ngspice has no periodic noise analysis.
+Every row was judged by ``signoff run signoff/mitlux.toml`` (the channel) in the sign-off run of commit 81f31c7, or by ``signoff run signoff/core.toml`` (the core alone) in the sign-off run of commit 0bf14c1. The locked corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop and hot dark rows at 125 C. "Extracted" means transistors with the drawn core taken from Magic's extraction of its layout (capacitance only, parallel fingers merged) and the other blocks as schematics, the whole channel except in the settling, droop and leak-difference rows, which run the core alone or with the hold. The core's own row runs on Magic's netlist before the merge ("unmerged"). "Schematic with wire loads" means the op-amps in place with the extracted wire loads of the core, because the loop is opened inside it. The summing-node leak comes from the integrator alone as a schematic. The noise figure is an estimate from .noise of the integrating and tracking circuit from 1 Hz plus every charge that a frame freezes on the summing nodes, because ngspice has no periodic noise analysis (see Noise).
 
-The supply current row holds at typical only. The channel bench reads 0.453 mA at tt, 0.452 mA at ss and 0.455 mA at ff, which counts the level shifters' inputs on dvdd but not the sequencer, whose cells the channel bench runs in co-simulation. The flow's power report gives the sequencer 1.47 uA from dvdd at its slow corner (1.08 V, 125 C) and 1.73 uA at its fast corner (1.32 V, -40 C) at 1 MHz, with the report's default switching activity. With the larger of the two the channel draws 0.455 mA at tt.
+The supply current row holds at typical only. The channel bench reads 0.453 mA at tt, 0.452 mA at ss and 0.455 mA at ff, which counts the level shifters' inputs on dvdd but not the sequencer, whose cells the channel bench runs in co-simulation. The flow's power report gives the sequencer 1.42 uA from dvdd at its slow corner (1.08 V, 125 C) and 1.69 uA at its fast corner (1.32 V, -40 C) at 1 MHz, with the report's default switching activity. With the larger of the two the channel draws 0.455 mA at tt.
 
 Full scale of each setting
 --------------------------
@@ -363,61 +360,93 @@ Full scale is the current that puts 0.5 V on the integrator and 1.0 V into Vdiff
      - 93.8
      - 125
 
-The model reads full scale at every one of the 32 settings within 0.9971 to 0.9979 V at tt, 0.9066 to 0.9073 V at ss and 1.1068 to 1.1080 V at ff (model records, ``make records`` on commit 626b671). The cmim spread moves full scale by about plus or minus 10% over the corners, so the full-scale row at every corner runs from 0.906 V (ss) to 1.106 V (ff) against 0.87 to 1.15 V. The channel is untrimmed.
+The model reads full scale at every one of the 32 settings within 0.9970 to 0.9979 V at tt, 0.9065 to 0.9072 V at ss and 1.1068 to 1.1080 V at ff (model records, ``make records`` on commit 0bf14c1). The cmim spread moves full scale by about plus or minus 10% over the corners, so the full-scale row at every corner runs from 0.906 V (ss) to 1.106 V (ff) against 0.87 to 1.15 V. The channel is untrimmed.
 
 Zero-light offset
 -----------------
 
-With no light, Vdiff is the offset difference of the two integrator op-amps, the single-to-differential stage and the two hold buffers. The integrators' part reaches Vdiff multiplied by 2 (1 + (Cd + Cpark)/Cf), because the diode and the parking capacitor each move between vcm and the summing node once a window, so it counts 3.1 times at 32 pF and 6.5 times at 8 pF. Over the 8 fixed-seed mismatch samples at tt (CI run of commit 626b671, extracted) the offset reads -7.21, 0.67, 3.49, -4.54, 2.85, -0.17, 3.15 and 11.22 mV at 32 pF (mean 1.2 mV, standard deviation 5.6 mV) and -13.87, 0.93, 5.90, -4.69, 2.69, -3.01, 1.41 and 17.56 mV at 8 pF (mean 0.9 mV, standard deviation 9.0 mV), against the project's limit of 20 mV at both. The limit is about two standard deviations at 8 pF, so some parts will exceed it there. The offset is the same in every frame of a setting, so you can take it out with one dark reading for each cap_sel you use.
+With no light, Vdiff is the offset difference of the two integrator op-amps, of the follower and the inverter of the single-to-differential stage, and of the two hold buffers. Each diode rests on its op-amp's output through reset, where the output sits at the summing node's own level, offset included, so the diode joins the summing node with no step as the window opens. The parking capacitor's plate floats through the window and brings back the charge it took. The integrators' offset difference therefore reaches Vdiff at 2 whatever Cf is selected, and so do the single-to-differential op-amps' offsets.
+
+.. list-table:: Zero-light Vdiff over 32 fixed-seed mismatch samples at tt, T = 16 us
+   :header-rows: 1
+
+   * - Setting
+     - Mean
+     - Standard deviation
+     - Worst sample
+   * - cap_sel 3, 32 pF (row ``offset``)
+     - -0.37 mV
+     - 2.21 mV
+     - 6.52 mV
+   * - cap_sel 0, 8 pF (row ``offset_small``)
+     - -0.36 mV
+     - 2.20 mV
+     - 6.54 mV
+
+The figures come from the sign-off run of commit 81f31c7 (extracted core), against the project's limit of 20 mV in every sample. A zero-light read at tt does not depend on the window, so the rows run the shortest window. The offset is the same in every frame of a setting, so you can take it out with one dark reading.
 
 Transfer and linearity
 ----------------------
 
 .. image:: transfer.png
 
-The upper plot is the held Vdiff at 2 to 100% of full scale on transistors, with the extracted core, at the three corners (linearity bench in the CI run of commit 626b671). The lower plot is the INL against the endpoint line through 2 and 100%, on transistors at the eight levels and from the model at 50 levels (``make records``). The row limit is 0.2% of full scale.
+The upper plot is the held Vdiff at 2 to 100% of full scale on transistors, with the extracted core, at the three corners (linearity bench in the sign-off run of commit 81f31c7). The lower plot is the INL against the endpoint line through 2 and 100%, on transistors at the eight levels and from the model at 50 levels (``make records``). The row limit is 0.2% of full scale.
 
 Dark current
 ------------
 
 .. image:: dark_shift.png
 
-The plot gives the move of the held Vdiff at full scale when a dark current flows in both diodes, against that dark current, at -40, 27 and 125 C (tt process, extracted core, ``make curves`` on the circuits of commit a934f8d, before the fixtures chose KLU, with the transmission-gate switches and the 4-cycle stop of that commit; the curve has not been run again on the NMOS-only switches). From 1 to 20 nA and at every one of the three temperatures the held Vdiff moves by at most 0.011 mV, which is at the 10 uV resolution of the printed readings, against 1 mV for the 5 nA step of the row dark_rejection and 2 mV for the 20 nA step of the stretch row at 125 C. The covered diode must match the lit one in area and junction, because the cancellation is only as good as the match of the two dark currents.
+The plot gives the move of the held Vdiff at full scale when a dark current flows in both diodes, against that dark current, at -40, 27 and 125 C (tt process, extracted core, ``make curves`` on commit 0bf14c1). From 1 to 20 nA and at every one of the three temperatures the held Vdiff moves by at most 0.011 mV (20 nA at 125 C), against 1 mV for the 5 nA step of the row dark_rejection and 2 mV for the 20 nA step of the stretch row at 125 C. The covered diode must match the lit one in area and junction, because the cancellation is only as good as the match of the two dark currents.
 
-Every switch on a summing node is an NMOS alone, with all its terminals at vcm, so each summing node leaks only through small n+ junctions: -2.97 pA (out of the node) at ff and 125 C with 8 pF, and less than 0.03 pA at tt and ss (row summing_node_leak, integrator alone, schematic). The replica's leak cancels the active one's in Vdiff as far as the two match. ngspice's mismatch does not vary junction leakage, so the bench ``leak_mismatch`` adds 20% to the replica's leak as a current and reads -0.020 mV of Vdiff at ff, 8 pF and 128 us, the longest window on the smallest capacitor (extracted core). A temperature difference between the two halves moves the leak by about 7% a kelvin.
+Every switch on a summing node is an NMOS alone, with all its terminals at vcm, so each summing node leaks only through small n+ junctions: -4.03 pA (out of the node) at ff and 125 C with 8 pF, -0.11 pA at tt and -0.013 pA at ss (row summing_node_leak, integrator alone, schematic, sign-off run of commit 81f31c7). The replica's leak cancels the active one's in Vdiff as far as the two match. ngspice's mismatch does not vary junction leakage, so the bench ``leak_mismatch`` adds 20% to the replica's leak as a current and reads -0.024 mV of Vdiff at ff, 8 pF and 128 us, the longest window on the smallest capacitor (extracted core, same run). A temperature difference between the two halves moves the leak apart by about 7% a kelvin (DR-19 of the design review).
 
 Pulsed light
 ------------
 
 .. image:: pwm_phase.png
 
-The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on one switch and the integrators stand still through the stop phase while the hold settles. The only phase error comes from light that is still on when the window closes: the op-amp needs an input error of I (1 + CL/Cf)/gm to carry the current, and that part of the diode's charge stays on the parked diode. A 12.8 us pulse of 1.25 uA ending at the window's close reads at worst 0.112% low (ff) against the same pulse mid-window, against the project's limit of 0.2% (bench ``pwm_phase``, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor reading of the pulse that ends at the close beside it. For steady light the same effect reads low by about 0.012% of full scale at T = 128 us and 0.09% at T = 16 us. The model bench measures the input error at tt as 1.49 kOhm times the light current, and the 10 pF of the diode keeps the charge of that voltage.
+The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on clock edges and the integrators stand still through the stop phase while the hold settles. Light that is on at a window edge reads slightly off, because the op-amp needs an input error of about I/gm to carry the diode's current. When the window closes, that error times (1 + CL/Cf) stays on the parked diode, so the reading falls. When it opens, the same error, carried through reset on the op-amp's output, is left on the parking capacitor and the summing node's own capacitance, so the reading rises. A 12.8 us pulse of 1.25 uA that ends at the window's close reads 0.120% low against the same pulse mid-window, and one split across both edges 0.153% high, at worst 0.153% (ff), against the project's limit of 0.2% (bench ``pwm_phase`` in the sign-off run of commit 81f31c7, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor readings of the other three pulses beside it. The model counts the error at the close but not the one at the open (see Known limitations), so it does not show the rise of the split pulse. For steady light both errors act as a small gain error, which the full-scale and linearity rows include.
 
 Noise
 -----
 
 .. image:: noise_shares.png
 
-The noise at zero light is 97.8 uV rms in Vdiff at tt, which gives 80.2 dB of dynamic range against 1.0 V full scale (noise bench in the CI run of commit 626b671, schematic with wire loads, estimate). The estimate adds to .noise of the integrating and tracking circuit from 1 Hz the kT C of reset on the summing node, kT C of each of the four steering moves of a window (the parking capacitor leaving and the diode joining when the window opens, the diode leaving and the parking capacitor joining when it closes), and the op-amp noise on the summing node that a leaving capacitor takes with it, counted between 1/128 us and the switch edge (100 MHz for the diode, set by the 5 ns gate edge, and 60 MHz for the parking capacitor, set by its switch). The integrator op-amps' flicker is counted at the frame's gain, 1 + (Cd + Cpark)/Cf. Flicker noise counts from 1 Hz because there is no correlated double sampling. The plot gives each source's share. The largest are the steering moves with the frozen op-amp noise (51.6 uV together), reset (38.0 uV), flicker (28.0 uV from the integrator op-amps and 34.9 uV from the rest) and the single-to-differential op-amps (31.1 uV). The 16 pF hold capacitors halve the noise band of the single-to-differential stage and of the hold.
+The noise at zero light is 88.6 uV rms in Vdiff at tt, which gives 81.1 dB of dynamic range against 1.0 V full scale (noise bench in the sign-off run of commit 81f31c7, schematic with wire loads, estimate). The other end of the estimate's spread is 81.2 uV, 81.8 dB. The estimate adds to .noise of the integrating and tracking circuit from 1 Hz every charge that a frame freezes on the summing nodes. Reset freezes kT (Cf + Cpark + Cin) with the op-amp noise on the node, the diode joining at the open adds kT Cd from the switches that held it on the op-amp output, and the diode leaving at the close takes kT Cd and the op-amp noise on the node. Each op-amp share is counted between 1/128 us and the 100 MHz of the 5 ns switch edge. The parking capacitor's plate floats through the window and brings back at the close the charge that it took at the open, noise included, so its moves add nothing. Each kT C term is checked against the noise of its own switches on its own node, and the larger of the two counts. The integrator op-amps' flicker is counted at a bound of the gain it sees over a frame, the sum of the magnitudes of the weights with which reset, the close and the sample reach vint. The smaller end of the spread takes each term or check at the smaller and the flicker at the window's own gain. Flicker noise counts from 1 Hz because there is no correlated double sampling. The plot gives each source's share. The largest are the frozen op-amp noise (41.5 uV), reset (37.0 uV), the hold buffers (23.9 and 27.2 uV) and flicker (26.0 uV from the integrator op-amps at the bound and 20.3 uV from the rest).
 
 Gate stress
 -----------
 
-The kit rates the hv gates at 3.3 V. At vdda = 3.6 V the level-shifter drivers, the switch gates and the op-amp outputs see the whole supply. The channel bench prints the largest gate-source and drain-source voltage of those devices from saved nodes and names the device. At ff, 3.6 V and 125 C the largest gate-source voltage is 3.67 V, on the driver NMOS of a level shifter whose gate node overshoots vdda by 74 mV for less than a nanosecond when the shifter's input rises, and the largest drain-source voltage is 3.67 V (CI run of commit 626b671, extracted). At tt and 3.3 V the same node gives 3.37 V, and at ss and 3.0 V 3.06 V. The crossings run outside CI reads 3.68 V at ff, 3.6 V and -40 C, and 3.08 V at ff, 3.0 V and 125 C, where the node falls 82 mV below vssa and the driver PMOS takes it. The undershoot below vssa of the same node, which put up to 3.93 V on the driver PMOS, is held off by a keeper. Devices that see the whole supply use L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Operation at 3.6 V is therefore a gate-stress condition that your product's lifetime budget must accept, and 3.3 V is the rating.
+The kit rates the hv gates at 3.3 V. At vdda = 3.6 V the level-shifter drivers, the switch gates and the op-amp outputs see the whole supply. The channel bench prints the largest gate-source and drain-source voltage of those devices from saved nodes and names the device. At ff, 3.6 V and 125 C the largest gate-source voltage is 3.68 V, on the driver NMOS of a level shifter whose gate node overshoots vdda by about 75 mV for less than a nanosecond when the shifter's input rises, and the largest drain-source voltage is 3.66 V (sign-off run of commit 81f31c7, extracted). At tt and 3.3 V the same node gives 3.37 V, and at ss and 3.0 V 3.06 V. The crossings run outside CI reads 3.68 V at ff, 3.6 V and -40 C, and 3.08 V at ff, 3.0 V and 125 C (``make crossings`` on commit 0bf14c1), where the node falls below vssa and the driver PMOS takes it. The undershoot below vssa of the same node, which put up to 3.93 V on the driver PMOS, is held off by a keeper. Devices that see the whole supply use L of at least 0.6 um (NMOS) and 0.5 um (PMOS). Operation at 3.6 V is therefore a gate-stress condition that your product's lifetime budget must accept, and 3.3 V is the rating.
 
 Over-range
 ----------
 
-A reading beyond full scale saturates the active integrator near 0.5 V below vdda. The next reset recovers it within its 4 cycles: after a frame at four times full scale, the two full-scale frames that follow differ by at most 0.012 mV (ff, bench ``overrange``, extracted). The N hold buffer is designed for outn down to 0.9 V, which is vint 0.6 V above vdvcm, or 1.2 times full scale. Readings beyond that are not specified.
+A reading beyond full scale saturates the active integrator near 0.5 V below vdda. The next reset recovers it within its 5 cycles: after a frame at four times full scale, the two full-scale frames that follow differ by at most 0.0017 mV (ss, bench ``overrange`` in the sign-off run of commit 81f31c7, extracted). The N hold buffer is designed for outn down to 0.9 V, which is vint 0.6 V above vdvcm, or 1.2 times full scale. Readings beyond that are not specified.
 
 Model
 -----
 
-model/channel.sv is a real-number SystemVerilog model of the channel with the same ports, driven by rtl/sequencer.sv. Its parameters come from block runs at the same corner (the integrator's effective capacitance, steps, leakage and input error, the single-to-differential gains and offsets, the hold's time constant, pedestal and droop, and the supply current). Against one full-scale frame on transistors with the extracted core it reads 0.998 V against 0.996 V at tt, 0.18% high, and 0.12% and 0.21% high at ss and ff (row model_agreement, at most 1%, CI run of commit 626b671). It reads high because it takes Cf from the schematic integrator, while the drawn core puts about 73 fF of wiring between vint and the bank plates in parallel with 32 pF.
+model/channel.sv is a real-number SystemVerilog model of the channel with the same ports, driven by rtl/sequencer.sv. Its parameters come from block runs at the same corner (the integrator's effective capacitance, steps, leakage and input error, the single-to-differential gains and offsets, the hold's time constant, pedestal and droop, and the supply current). Against one full-scale frame on transistors with the extracted core it reads 0.998 V against 0.996 V at tt, 0.17% high, and 0.12% and 0.19% high at ss and ff (row model_agreement, at most 1%, sign-off run of commit 81f31c7). It reads high because it takes Cf from the schematic integrator, while the drawn core puts about 73 fF of wiring between vint and the bank plates in parallel with 32 pF.
+
+Known limitations
+-----------------
+
+These cases of the design review are still open. Each line gives what closes it.
+
+- No light shield (DR-24). No junction of the core is under metal and the summing-node switches have no guard ring, so light on the replica's summing-node junctions is read as dark current and subtracted. The core's redraw puts a vssa-tied shield of two metal layers over every junction.
+- The covered diode can read light (DR-34). Red and near-infrared light makes carriers deep below the lit diode that diffuse tens of micrometres. You must place the covered diode beside the lit one on one isotherm, not interleaved, ring it with a vdda n-well and cover it at least 20 um past its junction. The core's redraw brings pd_lit and pd_dark out side by side near its axis.
+- The two halves sit apart (DR-23, DR-25). The two integrators' summing-node switches are about 330 um apart, so a temperature difference between them moves their leaks apart by about 7% a kelvin, and their bottom-plate tracks, a bias line beside a switch line and the S2D pair are not drawn for matching. The core's redraw puts both switch blocks back to back at its axis.
+- The model is right only at the setting of its row (DR-26 to DR-30). Its input error and leak are fitted at 32 pF, so at 8 pF and 16 us it reads about 0.3% off, it does not count light that is on as the window opens, and the planted hold fault does not reach the model row. The model's revision fits both settings and adds a second agreement row.
+- Gate overshoot at 3.6 V (DR-20). The latch node of each level shifter goes up to 83 mV beyond a rail for less than a nanosecond (see Gate stress).
+- The parking capacitor is 8 pF (DR-32), not the 6 pF of the plan's noise budget, because three 2 pF units cannot be centred in the core's array. The core's redraw may size it anew.
+- Not yet one macro (DR-35). Only the core is drawn. The hold, the bias and the level shifters are schematics with estimated wire loads, there is no LEF, and the settling and droop rows do not see the switch lines that will cross the macro. The channel's assembly as one shielded macro closes it.
+- The offset is above its design aim (DR-41). Over 32 samples at tt its standard deviation is 2.2 mV and its worst sample 6.5 mV, against an aim of 2 and 5 mV, while the project's limit of 20 mV holds in every sample. Larger folding and mirror devices in the op-amps and larger pairs in the hold buffers would close it.
 
 Layout
 ------
 
 .. image:: core_layout.png
 
-The drawn core holds both integrators and the single-to-differential stage, 431 by 476 um. The 40 capacitor units of the two integrators sit in an 8 by 5 common-centroid array inside a ring of 30 dummy units, and the two integrators' switches and op-amps are mirrored about the core's axis. Each integrator's switch block holds NMOS switches only, so it needs no n-well. The core passes the kit's DRC and LVS against its schematic (``signoff run signoff/core.toml``).
+The drawn core holds both integrators and the single-to-differential stage, 431 by 486 um. The 40 capacitor units of the two integrators sit in an 8 by 5 common-centroid array inside a ring of 30 dummy units, and the two integrators' switches and op-amps are mirrored about the core's axis. Each integrator's switch block holds NMOS switches only, so it needs no n-well. The core passes the kit's DRC and LVS against its schematic (``signoff run signoff/core.toml``).

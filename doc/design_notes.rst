@@ -16,7 +16,7 @@ S2D first-stage cascode at ff and 125 C
    The output PMOS (40/0.5 um) needed only 0.51 V of gate drive at 18 uA, so the first-stage output rose until the PMOS cascode left saturation. The output device is now 24/1 um.
 
 S2D inverter phase margin
-   With the lower gm of the new output device and the pole of the 25 kOhm inverter summing node on 200 um2 gates, the inverter margin fell to 59 degrees at ff and 125 C. The input pair was reduced to 50/2 um, Cc to 4 pF and the nulling resistor raised. The worst margin in range is now above 70 degrees.
+   With the lower gm of the new output device and the pole of the 25 kOhm inverter summing node on 200 um2 gates, the inverter margin fell to 59 degrees at ff and 125 C. The input pair was reduced to 50/2 um, Cc to 4 pF and the nulling resistor raised, which gave above 70 degrees in range. The pair grew again for offset, with 6 pF (S2D pair for offset, below).
 
 Nulling resistor below 1/gm
    A 4 kOhm nulling resistor was below 1/gm of the output device at 18 uA, which put the zero in the right half plane (66 degrees, 11 dB gain margin). It is now 7.9 kOhm of rppd.
@@ -25,7 +25,13 @@ ota_n mirror cascode at ff and 125 C
    After the mirror current fell to 7.5 uA the mirror-side cascode was 7 mV out of saturation. The vbcn diode was weakened (4/8 um) and the mirror devices narrowed from 20 to 16 um, which leaves 72 mV of margin.
 
 Input gm for the parked diode
-   Light that is still on when the window closes leaves Cd (1/gm + Ron) of its current on the parked diode, where gm is the integrator's input gm and Ron the steering switch. For a 12.8 us pulse of 1.25 uA that must stay under 0.2%, so 1/gm + Ron may be at most about 2.5 kOhm. The first ota_n pair (200/2 um at 15 uA each) was put at 0.3 mS in the review of the plan, and a hand run of the same pair at 30 uA still gave only 0.42 to 0.44 mS at 125 C. The pair is now 200/1 um at 30 uA each (tail 60 uA, folding sources 37.5 uA), which gives 0.54 mS at ff and 125 C, 0.66 mS at tt and 0.76 mS at ss and -40 C (signoff sim of the stability bench, schematic). The steering switch is 16 um wide in each polarity, 260 to 390 Ohm at the locked corners, because an 8 um switch reached 1.2 kOhm at ss and 125 C. The supply current rose from 0.383 to 0.474 mA at tt (signoff sim of the channel bench, schematic), because the P hold buffer uses the same ota_n.
+   Light that is still on when the window closes leaves Cd (1/gm + Ron) of its current on the parked diode, where gm is the integrator's input gm and Ron the steering switch. For a 12.8 us pulse of 1.25 uA that must stay under 0.2%, so 1/gm + Ron may be at most about 2.5 kOhm. The first ota_n pair (200/2 um at 15 uA each) was put at 0.3 mS in the review of the plan, and a hand run of the same pair at 30 uA still gave only 0.42 to 0.44 mS at 125 C. The pair then became 200/1 um at 30 uA each (tail 60 uA, folding sources 37.5 uA, and 400/2 um since DR-41), which gave 0.54 mS at ff and 125 C, 0.66 mS at tt and 0.76 mS at ss and -40 C (signoff sim of the stability bench, schematic). The steering switch is 16 um wide in each polarity, 260 to 390 Ohm at the locked corners, because an 8 um switch reached 1.2 kOhm at ss and 125 C. The supply current rose from 0.383 to 0.474 mA at tt (signoff sim of the channel bench, schematic), because the P hold buffer uses the same ota_n.
+
+Integrator pair for offset (DR-41)
+   Once the steering no longer multiplied it, the integrators' offset reached Vdiff at 2. The pair of ota_n became 400/2 um (20 fingers of 20 um), four times the area at the same W/L, so the input gm stays near weak inversion (at least 0.50 mS at 125 C). A scratch run of each op-amp as a unity-gain follower over 32 fixed-seed samples at tt (signoff sim, schematic) read a spread of 0.733 mV before and 0.376 mV after. The longer pair has a higher output resistance, so the Miller part of its gate-drain overlap raises the summing node's capacitance below about 300 kHz. vint over the summing node at 1 kHz rose from 1.46 to 1.75, while the flat part from 1 MHz reads 1.38 (Cin of 2.26 pF). The core grew by 10 um to 431 by 486 um, and the integrator's worst margin fell from 65.9 to 63.9 degrees (ff, -40 C).
+
+S2D pair for offset (DR-41)
+   With the integrators' part down, the single-to-differential stage set the offset. Driven from ideal sources at vcm it read a spread of 3.45 mV in Vdiff over 32 samples, each op-amp about 1.0 mV unloaded, since both offsets reach Vdiff at 2 (scratch runs, signoff sim at tt, schematic). The pair became 200/2 um, 20 fingers of 10 um in the drain order of ota_n's pair. In those runs the draws of a pair with an even finger count did not follow those with an odd count (a correlation of 0.3 to 0.4, against 0.98 for the same parity), so the two pairs are compared on their spreads, and at the same parity the new pair reads 0.54 times the old. The larger gate puts a pole on the inverter's 25 kOhm summing node. With the 4 pF Miller capacitor the inverter kept only 58.7 degrees at ff and -40 C once the loop fixture carried the new extraction's wire loads (96 fF on mid against 37 fF), so the Miller capacitor is now 6 pF (63.2 um on a side), and the inverter keeps 68.2 degrees and the follower 79.5 degrees at worst. A 100/4 um pair would have kept 65.8 degrees with 4 pF, but it drew a 20% larger spread and its common-centroid row cannot end in one finger of each device.
 
 Level shifter
 -------------
@@ -70,7 +76,7 @@ Loads on the integrator outputs
    The extracted core puts 731 fF on vint and 742 fF on vdvcm against the 100 fF first estimated (300 fF with the array's own), and 277 fF of that is coupling between the two outputs along the array's parallel bottom-plate tracks. It is common to both integrators and lowers the integrator's crossover. The summing nodes carry 93 fF each, and 3.1 fF of that to the switch lines together.
 
 Core area
-   The core is 431 by 476 um against the 450 by 350 um of the plan. The two rows of op-amps are 73 um tall each and do not fit with the 17-line control and bias bus in the 60 um that the capacitor array leaves.
+   The core is 431 by 486 um against the 450 by 350 um of the plan (431 by 476 um before the integrator pair of DR-41). The two rows of op-amps are 73 and 83 um tall and do not fit with the 17-line control and bias bus in the 60 um that the capacitor array leaves.
 
 Benches and sequencer
 ---------------------
@@ -94,7 +100,7 @@ KLU on the merged netlist
    On the merged netlist KLU ran the channel bench at ss in 96 s against 228 s for the default sparse solver, with every printed figure the same (signoff sim of the channel bench, both runs side by side), so the whole-channel and core fixtures now select it. The stability bench ran slower with KLU, and .noise must not use it, so the loop fixture keeps the sparse solver.
 
 CI time
-   With the merged netlist, KLU in the transient fixtures, gmin stepping first in the loop fixture and the core's configuration run beside the channel's, a clean-clone CI run took 21 minutes on 8 cores (commit 088033a), against 54 minutes before. The sign-off of the channel took 16 minutes for its rows and 5 minutes for its three planted faults. With the 8-cycle stop, the offset row at 8 pF and the two leak rows, a clean-clone CI run took 26 minutes (commit 626b671, with ``make records`` sharing the machine), the channel's rows 20 minutes of it and its faults 5 minutes. The run of the commit before, without the leak rows, took 21 minutes on an idle machine.
+   With the merged netlist, KLU in the transient fixtures, gmin stepping first in the loop fixture and the core's configuration run beside the channel's, a clean-clone CI run took 21 minutes on 8 cores (commit 088033a), against 54 minutes before. The sign-off of the channel took 16 minutes for its rows and 5 minutes for its three planted faults. With the 8-cycle stop, the offset row at 8 pF and the two leak rows, a clean-clone CI run took 26 minutes (commit 626b671, with ``make records`` sharing the machine), the channel's rows 20 minutes of it and its faults 5 minutes. The run of the commit before, without the leak rows, took 21 minutes on an idle machine. With the offset rows at 32 samples each and the larger pairs, ``make signoff`` took 31 minutes in the working tree of commit 81f31c7 (the channel's rows 25 minutes, its faults 5 minutes, the core's configuration beside them), with scratch runs of single decks sharing the machine for a few minutes.
 
 Operating point time in the loop benches
    With 5000 Newton steps allowed, the operating point of the loop fixture ran all of them in most states before dynamic gmin stepping found the point, about 11 s each time. The stability bench solves the operating point 40 times (8 states and two injections for each loop), so each run took 7 to 8 minutes, and the planted Miller fault ran it six more times. The fixture now starts with gmin stepping (ngspice's noopiter), which takes 2.6 s. signoff sim of the stability bench at every corner and temperature gave the same margins to the last digit as before, with no transient fallback, in 2 min 23 s on 6 cores.
@@ -115,7 +121,7 @@ Model bench
    The model bench runs four block decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with a start-up file written into its run folder from the kit's, one thread and ten printed digits. The integrator deck runs a dark ramp at 32 pF and light ramps at 32 and 8 pF, so the effective capacitance comes out as a bank value plus a part common to every setting, which carries the finite loop gain. With ngspice's default six digits the dark ramp of 27 C read exactly zero and the two ramps gave a common part of exactly zero, so the start-up file asks for ten. The hold deck first started tracking 2 us into the run, which left the hold node without a DC path at the operating point, and the supply deck had track low for the same reason. Both failed gmin and source stepping, so both now track from the start.
 
 Model against the extracted core
-   The model reads full scale 0.18% above the channel on transistors at tt (0.99821 against 0.99638 V, signoff sim of the model bench). The model takes Cf from the schematic integrator, while the drawn core runs vint's bottom-plate bus beside the bank plates, which puts 73 fF of wiring from vint to the four banks and the summing node in parallel with 32 pF, 0.23% of it. The replica carries the same, so the dark rows do not see it.
+   The model reads full scale 0.17% above the channel on transistors at tt (0.99792 against 0.99619 V, model bench in the sign-off run of commit 81f31c7), and read 0.18% on the circuit of commit 626b671. The model takes Cf from the schematic integrator, while the drawn core runs vint's bottom-plate bus beside the bank plates, which on the core of commit 626b671 put 73 fF of wiring from vint to the four banks and the summing node in parallel with 32 pF, 0.23% of it. The replica carries the same, so the dark rows do not see it.
 
 Model frame testbench and PWM light before power-up
    The first model record of PWM light read 6.4% low with the pulse split across the window's close. The frame testbench powers the model up at 5 us and set the light there, which cancelled a pulse that had started at 3.5 us and whose tail falls inside the window. The testbench now leaves the light to the PWM source once one is given.
@@ -127,7 +133,7 @@ Icarus and the kit's cell models
    The gate-level runs of the sequencer bench read the kit's standard-cell Verilog, whose ``ifnone`` lines Icarus refuses. The bench works from a copy in its run folder without those lines, which changes no function because every delay there is zero. Icarus also reads ``$isunknown`` of a bit-select with a computed index as 1 whatever the bit holds, so the reset test copies each bit into a variable first.
 
 Noise counted in full (DR-16, DR-17)
-   The noise bench counted one kT C at each window edge. Now it counts all four steering moves and the op-amp noise on the summing node that each leaving capacitor takes with it, from .noise of the summing node between 7.8 kHz (slower noise is the flicker, counted at the frame's gain) and the switch edge: 100 MHz for the diode, whose gate edge of about 5 ns is tighter than its switch on 10 pF, and 60 MHz for the parking capacitor, whose 527 Ohm switch on 8 pF is tighter than the edge. The window's noise gain, measured in the deck, is 1.456 at 32 pF, so the summing node carries 4.6 pF besides the diode and Cf, not the 1 pF taken before, which raised the reset term from 36.4 to 38.0 uV. The cross-checks stop at the switch edge and fail beyond 30%. Reset reads 25% above its kT C term, and the plates of the leaving capacitors read 26% below kT C plus the frozen share, because the switch's own noise is in both terms, so the estimate is on the safe side. A lost integrator or move (41%) still fails the check.
+   The noise bench counted one kT C at each window edge. It then counted all four steering moves and the op-amp noise on the summing node that each leaving capacitor takes with it, from .noise of the summing node between 7.8 kHz (slower noise is the flicker, counted at the frame's gain) and the switch edge: 100 MHz for the diode, whose gate edge of about 5 ns is tighter than its switch on 10 pF, and 60 MHz for the parking capacitor, whose 527 Ohm switch on 8 pF is tighter than the edge. The window's noise gain, measured in the deck, is 1.456 at 32 pF, so the summing node carries 4.6 pF besides the diode and Cf, not the 1 pF taken before, which raised the reset term from 36.4 to 38.0 uV. The cross-checks stop at the switch edge and fail beyond 30%. Reset reads 25% above its kT C term, and the plates of the leaving capacitors read 26% below kT C plus the frozen share, because the switch's own noise is in both terms, so the estimate is on the safe side. A lost integrator or move (41%) still fails the check. The 1 kHz capacitance and the reset check were later found wrong (DR-42, DR-43), and the entry on the noise on the new steering gives what replaced them.
 
 Frame for the doubled hold lag
    With 16 pF hold capacitors the hold path lags about twice as long, so the stop phase is 8 cycles and a frame T + 14 cycles. The held time stays T - 2 cycles, because track still rises 8 cycles before the window closes. In the CI run of commit 626b671 the settling row reads at most 0.297 mV (ff, -40 C, the N side against its input at the sample edge), pulsed_light at most 0.112% (ff), and a hand run of pwm_phase at ss and 125 C reads 0.138% (signoff sim, extracted).
@@ -136,18 +142,30 @@ Leak-difference bench in the longer stop
    The bench ``leak_mismatch`` was written for the 4-cycle stop and read the replica's drift at the window's close, 4 us before the sample edge. With the 8-cycle stop that read fell 4 us into the stop, after the steering switches had injected their charge, and the bench read 92 pA of leak at tt. Both reads now sit 1 us inside the window, and the bench reads -0.078 pA at tt and -2.88 pA at ff (signoff sim, extracted).
 
 Offset at 8 pF (DR-18)
-   The first run of the row offset_small, on the transmission-gate switches and the old hold buffers, missed in one of its 8 samples, 22.06 mV at tt against 20 mV. A fit over both capacitor settings gave about -3.2 mV of offset difference between the integrator op-amps and -1.4 mV from the rest, so the integrators' part, multiplied by 6.5 at 8 pF, sets it. With the NMOS-only switches and the re-sized hold op-amps the same seeds draw other values, and the CI run of commit 626b671 reads at most 17.6 mV at 8 pF and 11.2 mV at 32 pF, with a standard deviation of 9.0 mV at 8 pF. The row is met on those 8 draws, but with about two standard deviations of margin. Larger input devices in the integrator op-amps would shrink it, and they belong to the drawn core.
+   The first run of the row offset_small, on the transmission-gate switches and the old hold buffers, missed in one of its 8 samples, 22.06 mV at tt against 20 mV. A fit over both capacitor settings gave about -3.2 mV of offset difference between the integrator op-amps and -1.4 mV from the rest, so the integrators' part, multiplied by 6.5 at 8 pF, set it. With the NMOS-only switches and the re-sized hold op-amps the CI run of commit 626b671 read at most 17.6 mV at 8 pF and 11.2 mV at 32 pF, a standard deviation of 9.0 mV at 8 pF over 8 samples.
+
+Offset by the steering (DR-41)
+   The same circuit over 32 samples on a 16 us window read a mean of 1.97 mV, a standard deviation of 7.35 mV and at worst 17.56 mV at 8 pF, and 0.91, 4.40 and 11.22 mV at 32 pF (signoff sim of offset and offset_small at tt with 32 samples, extracted, on the circuit of commit 1f546da). The diode and the parking capacitor each joined the summing node from vcm once a window, so each moved C times the op-amp's offset onto Cf. Two changes take that out. Reset now lasts 5 cycles and the window opens on the edge on which it falls, with no settle cycle, and through reset each diode rests on its op-amp's output (xdparkn and xdrestn in series), which is shorted to the summing node and so sits at its level, offset included. Through the stop and gap the diode rests on vcm through xdparkn and xdvcmn, gated by resetb, which had driven nothing since the array became NMOS-only. The parking capacitor's plate is no longer held at vcm in the window. It floats and brings back at the close the charge it took at the open. The first cut read a mean of 0.15 mV and a standard deviation of 3.49 mV at 8 pF and 3.48 mV at 32 pF, the same at both settings as intended (signoff sim, 32 samples). The rest was the op-amps, and the larger pairs above bring it to 2.20 mV at 8 pF and 2.21 mV at 32 pF (the sign-off run of commit 81f31c7). That is just above the aim of 2 mV, and the worst sample, 6.54 mV at 8 pF, is above the aim of 5 mV. Split over 32 samples at 8 pF before the S2D pair changed, the integrators gave 1.26 mV and the hold 0.91 mV, and the S2D stage alone now gives 1.49 mV (scratch runs, signoff sim at tt). Larger folding sources and mirrors in opamp_s2d and ota_n, and larger pairs in the hold buffers, would take the rest, the integrators' part with the core's redraw.
+
+Light in reset with the diode on the output
+   In the first cut of the new steering xdparkn was 6 um and xdrestn 3 um. A PWM pulse split across both window edges then read 0.27% above the same pulse mid-window (signoff sim of pwm_phase at tt, extracted), against the project's 0.2%. Through reset the diode's current flows in those two switches, and their drop of about 5 mV at 1.25 uA joined the summing node with the diode. Both are now 30 um, like the steering switch. What remains is the op-amp's input error of carrying the diode's current on its output, about I/gm, which the parking capacitor and the summing node's own capacitance keep as reset opens. The split pulse reads 0.153% high and the worst phase is 0.153% (ff, the sign-off run of commit 81f31c7), against 0.112% before the change. The same first-cut run once stopped with "time reversal in Icarus Shim VPI" from d_cosim at 441.5 us, where the light's edge, the fall of reset and the rise of integrate meet. It did not recur in the runs after the switches were widened.
+
+Noise on the new steering (DR-42, DR-43)
+   The noise bench now takes the summing node's own capacitance from vint over the summing node at 1 and 4 MHz, where the ratio is flat, and stops when the two differ by more than 1%. The 1 kHz ratio, 1.456 on the old pair, had given 4.6 pF in place of 1.0 pF. Each kT C term is checked against its own switches' noise frozen on its own node, and the larger counts. With the 30 um parking-path switches the diode's join check reads 7.80 uV and its leave check 4.80 uV against the 18.0 uV of kT Cd, because those switches' corner lies beyond the op-amp's band and the charge divides between Cd and the capacitance on the far side, so both diode checks fail only on an excess. The reset check reads 33.5 uV against 37.0 uV. The op-amp noise that reset freezes is a term of its own, 33.6 uV, because the diode takes the reset level with it into the window. The integrator op-amps' flicker is counted at the bound of 2 g - 1 + 2 Cpark/Cf, with g the 1 kHz gain, which the sum of the magnitudes of the three sample weights cannot exceed. With the steering of DR-41 the estimate reads 81.1 dB and the other end of the spread 81.8 dB (the sign-off run of commit 81f31c7). On the way, the steering change alone gave 80.02 dB and with the integrator pair 80.39 dB, both with the old wire loads (signoff sim of the noise bench at tt, schematic with wire loads).
+
+Wire loads of the loop fixture
+   The loop fixture stands the core's schematic blocks in place with the capacitance of the extraction on each net. The larger pairs and the new switches moved it: 167 fF on each summing node against 93 fF, 526 and 538 fF from vint and vdvcm to ground with 277 fF between them, 117 fF on outp and 96 fF on mid against 60 and 37 fF. The figures are the sums of the capacitors on each net in ``build/extracted/core.spice`` of commit 81f31c7, and the coupling to the op-amps' inner nodes is taken to ground.
 
 Parking capacitor kept at 8 pF
-   The plan's noise budget asks for a parking capacitor near 6 pF (DR-32). It is four 2 pF units of the core's common-centroid array, and three units cannot be centred in its middle row, while 6 pF would gain only about 0.3 dB. The dynamic range reached 80.2 dB without it, so it stays at 8 pF, where the worst parked or reset loop keeps 65.1 degrees (ff, -40 C).
+   The plan's noise budget asks for a parking capacitor near 6 pF (DR-32). It is four 2 pF units of the core's common-centroid array, and three units cannot be centred in its middle row, while 6 pF would gain only about 0.3 dB. Since DR-41 its plate floats through the window and its moves add no noise, only its share of the reset term. The dynamic range reads 81.1 dB with 8 pF, so it stays at 8 pF, where the worst parked or reset loop keeps 63.9 degrees (ff, -40 C, the sign-off run of commit 81f31c7).
 
 Transient operating points at power-up
-   signoff notes that the operating point of channel, dark, linearity, settling, pwm_phase, overrange and core_dark converged only through ngspice's transient fallback. In each of them vdda, dvdd and vcm ramp from zero over 5 us, so at t = 0 the supplies are at 0 V with only the 10 uA bias current flowing, and the hold nodes, the summing nodes and the level-shifter latches have no DC path, which leaves the matrix singular. The fallback starts every node at 0 V, which is the state of an unpowered channel. The sequencer holds reset and parks both diodes from power-up, the level shifters resolve while vdda ramps, and every figure is read after the first frame's 4 reset cycles, which start at 10.5 us, so no figure depends on the operating point.
+   signoff notes that the operating point of channel, dark, leak_mismatch, linearity, settling, pwm_phase, overrange and core_dark converged only through ngspice's transient fallback (sign-off runs of commits 81f31c7 and 0bf14c1). In each of them vdda, dvdd and vcm ramp from zero over 5 us, so at t = 0 the supplies are at 0 V with only the 10 uA bias current flowing, and the hold nodes, the summing nodes and the level-shifter latches have no DC path, which leaves the matrix singular. The fallback starts every node at 0 V, which is the state of an unpowered channel. The sequencer holds reset from power-up, which rests both diodes on their op-amp outputs, the level shifters resolve while vdda ramps, and every figure is read after the first frame's 5 reset cycles, which start at 10.5 us, so no figure depends on the operating point.
 
 Crossings
 ---------
 
-``make crossings`` ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI, on the circuit with the NMOS-only integrator switches, the level shifters' keeper, the 16 pF hold capacitors and the 8-cycle stop (commit 626b671 with only documents changed in the working tree). It took 35 minutes on 8 cores. The level shifter and integrator benches and the stability bench simulate schematic blocks (the stability bench with the wire loads of the extracted core), and the channel and settling benches simulate the extracted core. Every figure below comes from that run (``build/crossings``). The rows that the specification gives at typical alone (full_scale_typical, supply_current, dynamic_range) are not judged at a crossing. Two earlier runs of the crossings are kept in the entries above where they found a fault (the stability case at ss, -40 C and bcs, and the step cross-check that read leakage as overshoot).
+``make crossings`` ran each block's shortest bench once at the crossings that the specification's ranges allow, outside CI, on the circuit with the diodes resting on the op-amp outputs through reset, the floating parking plate, the larger pairs of ota_n and opamp_s2d and the 6 pF Miller capacitor (commit 0bf14c1, with only documents changed in the working tree). It took 34 minutes on 8 cores, with the dark-current curve sharing the machine for its first 5 minutes. The level shifter and integrator benches and the stability bench simulate schematic blocks (the stability bench with the wire loads of the extracted core), and the channel and settling benches simulate the extracted core. Every figure below comes from that run (``build/crossings``). The rows that the specification gives at typical alone (full_scale_typical, supply_current, dynamic_range) are not judged at a crossing. Earlier runs of the crossings are kept in the entries above where they found a fault (the stability case at ss, -40 C and bcs, and the step cross-check that read leakage as overshoot).
 
 .. list-table::
    :header-rows: 1
@@ -167,51 +185,51 @@ Crossings
      - Works
    * - Integrating margin by step, tt, 27 C
      - integrator_step
-     - 66.0 degrees equivalent at 32 pF, 75.5 at 8 pF, against 68.2 to 70.9 degrees from the loop gain at tt
+     - 66.1 degrees equivalent at 32 pF, 76.1 at 8 pF, against 67.2 to 69.7 degrees from the loop gain at tt
      - Agrees within the second-order estimate
    * - Integrating margin by step, ss, 125 C
      - integrator_step
-     - 68.6 degrees at 32 pF, 75.6 at 8 pF, against 73.7 degrees from the loop gain
+     - 68.5 degrees at 32 pF, 75.6 at 8 pF, against 71.9 degrees from the loop gain
      - Agrees
    * - Integrating margin by step, ff, -40 C
      - integrator_step
-     - 64.1 degrees at 32 pF, 75.7 at 8 pF, against 65.1 degrees from the loop gain
+     - 64.3 degrees at 32 pF, 75.8 at 8 pF, against 63.9 degrees from the loop gain
      - Agrees
    * - Integrator alone, ff, 8 pF, zero light, 27 C and 125 C
      - integrator_leak
-     - -0.057 pA at 27 C and -2.97 pA at 125 C, out of the summing node
+     - -0.116 pA at 27 C and -4.03 pA at 125 C, out of the summing node
      - Met (row summing_node_leak, at most 10 pA either way)
    * - Stability with the parked states, ss, 3.0 V, 125 C
      - stability
-     - Integrator 73.7, follower 91.5, inverter 83.3, buffers 71.7 degrees, input gm 0.52 mS
+     - Integrator 71.9, follower 93.6, inverter 76.7, buffers 71.7 degrees, input gm 0.50 mS
      - Met
    * - Stability, ff, 3.0 V, 125 C
      - stability
-     - 71.7, 80.7, 76.6 and 69.7 degrees, gm 0.54 mS
+     - 70.1, 79.2, 68.1 and 69.7 degrees, gm 0.52 mS
      - Met
    * - Stability with the parked states, ff, 3.6 V, -40 C
      - stability
-     - 65.1, 93.1, 81.1 and 66.9 degrees, gm 0.80 mS
+     - 63.9, 94.9, 70.3 and 66.9 degrees, gm 0.76 mS
      - Met
    * - Stability, tt, passives at wcs
      - stability
-     - 69.5, 101.0, 87.1 and 70.3 degrees
+     - 68.4, 105.6, 79.8 and 70.3 degrees
      - Met
    * - Stability, tt, passives at bcs
      - stability
-     - 69.5, 86.8, 78.9 and 68.6 degrees
+     - 67.5, 87.1, 69.2 and 68.6 degrees
      - Met
    * - Stability, ss, -40 C, passives at bcs
      - stability
-     - 71.2, 91.4, 80.8 and 67.1 degrees
+     - 69.4, 92.7, 69.9 and 67.1 degrees
      - Met
    * - Stability, ff, 125 C, passives at wcs
      - stability
-     - 69.7, 93.1, 83.9 and 71.6 degrees
+     - 68.8, 96.1, 77.4 and 71.6 degrees
      - Met
    * - Settling at the seven process, supply and passive crossings above
      - settling
-     - Worst held-output error 2 us after the sample edge, against the output at 10 us and the hold's input at the edge, 0.297 mV (ff at -40 C, the N side against its input), the others 0.088 to 0.218 mV
+     - Worst held-output error 2 us after the sample edge, against the output at 10 us and the hold's input at the edge, 0.296 mV (ff at -40 C, the N side against its input), the others 0.087 to 0.215 mV
      - Met
    * - Full scale at the same seven crossings
      - channel
@@ -219,16 +237,16 @@ Crossings
      - Met
    * - Gate stress at the same seven crossings
      - channel
-     - max_gate_source_v 3.68 V at ff, 3.6 V and -40 C on a level shifter's driver NMOS (na 83 mV above vdda), and 3.08 V at ff, 3.0 V and 125 C on its driver PMOS (na 82 mV below vssa)
+     - max_gate_source_v 3.68 V at ff, 3.6 V and -40 C on a level shifter's driver NMOS, and 3.08 V at ff, 3.0 V and 125 C
      - Recorded for the datasheet (DR-6, DR-20)
 
-The keeper holds na of the level shifters against undershoot when it is fast (3.6 V), but at ff, 3.0 V and 125 C the slower handover still lets na fall 82 mV below vssa. Every case of the run keeps its gate-source voltage within 83 mV of vdda, against 0.3 V before the keeper.
+The keeper holds na of the level shifters against undershoot when it is fast (3.6 V), but at ff, 3.0 V and 125 C the slower handover still lets na fall below vssa, 82 mV in the run of commit 626b671, which the 3.08 V there repeats. Every case of the run keeps its gate-source voltage within 83 mV of vdda, against 0.3 V before the keeper.
 
 Summing-node leakage at ff and 125 C
    The integrator-alone case of an earlier crossings run, on the transmission-gate switches, showed vint falling 8.8 mV over a 128 us window at 8 pF, about 500 pA flowing into each summing node, six times the 80 pA that the first transistor run measured. At 8 pF three deselected bank switches, the parking switch and the reset switch were off with vdda on their PMOS gates, 36 um of PMOS on the node, and that leakage is partly gate-induced. It was common to both integrators, so it cancelled in Vdiff to the matching of the two summing nodes, but a 20% difference between the halves would have moved Vdiff by about 3.5 mV at 8 pF and 128 us, and ngspice's mismatch does not vary it. Every switch of the integrator array is now an NMOS alone, because each of its conducting terminals sits at vcm and an NMOS gated at vdda has at least 1.5 V of drive there. The bench ``integrator_leak``, now part of the channel's sign-off, reads -2.97 pA (out of the node) at ff and 125 C, where the same deck read +501 pA on the old circuit, and the bench ``leak_mismatch`` reads -0.020 mV of Vdiff for a 20% leak difference at 8 pF and 128 us (both at ff in the CI run of commit 626b671, the second on the extracted core).
 
 NMOS-only switch sizes
-   Each NMOS was sized for about the on-resistance of the transmission gate it replaced at ss, 3.0 V and -40 C: the steering switch 30 um (255 Ohm against 407 Ohm, 390 Ohm at ss and 125 C), the parking-side steering and bank switches 10 um, the reset switch 5 um and the park switches 3 um, all at L = 0.6 um. Their charge injection is one-sided and lowers vint by about 10 mV when the window opens (1.4858 against 1.4959 V at ff), the same in both integrators, and the dark, offset and core_dark rows did not move beyond their spread. The integrator's worst phase margin fell from 66.2 to 65.1 degrees at ff and -40 C (signoff sim of the stability bench, schematic with wire loads).
+   Each NMOS was sized for about the on-resistance of the transmission gate it replaced at ss, 3.0 V and -40 C: the steering switch 30 um (255 Ohm against 407 Ohm, 390 Ohm at ss and 125 C), the parking-side steering and bank switches 10 um, the reset switch 5 um and the park switches 3 um, all at L = 0.6 um. The diode's parking path became 30 um with DR-41. Their charge injection is one-sided and lowers vint by about 10 mV when the window opens (1.4858 against 1.4959 V at ff), the same in both integrators, and the dark, offset and core_dark rows did not move beyond their spread. The integrator's worst phase margin fell from 66.2 to 65.1 degrees at ff and -40 C (signoff sim of the stability bench, schematic with wire loads).
 
 KLU and single-ended drift
    The leak-difference bench first read 12 pA at ss and -40 C, where the circuit leaks a few femtoamperes. Both integrators of the core ramped by 1.35 uV/us with no current in either summing node, the same on the schematic core, and not at all with the sparse solver. The ramp is an artefact of the KLU solver that the core fixture selects, and it is common to both halves, so it cancels in Vdiff. ``leak_mismatch`` reads single-ended drift, so it sets the sparse solver after the fixture. The other benches judge only Vdiff or a held output against its own input, which the ramp does not reach.

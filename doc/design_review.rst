@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added three cases (R-1 to R-3). The revision that added the stop phase and the steering swaps was read in the same way and added DR-11 to DR-15. A review of the drawn channel added DR-16 to DR-30, and a reading of the plan's answer to it DR-31 to DR-35. The table keeps each fault with the run or test that covers it. A case is *covered* when that run or test exists and passes, and *open* when the part of the work that will cover it is named instead.
+The plan of the channel was read by reviewers who had only the specification and the plan, and who worked concrete cases through it. A second reading of the plan and the specification added three cases (R-1 to R-3). The revision that added the stop phase and the steering swaps was read in the same way and added DR-11 to DR-15. A review of the drawn channel added DR-16 to DR-30, and a reading of the plan's answer to it DR-31 to DR-35. DR-36 to DR-40 concern the converter behind the hold, which is not built yet. A review of the channel whose figures were made true added DR-41 to DR-45. The table keeps each fault with the run or test that covers it. A case is *covered* when that run or test exists and passes, and *open* when the part of the work that will cover it is named instead.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,12 @@ The plan of the channel was read by reviewers who had only the specification and
      - A single-stage hold buffer puts 46 to 66 uV into Vdiff when it drives only the 5 pF ADC load.
      - Costs margin
      - Each buffer carries its own 10 pF beside the 5 pF load.
-     - Covered: the noise bench prints the hold-buffer share of each side, in track (27 uV on the P side and 33 uV on the N side at tt, schematic, signoff sim of the noise bench).
+     - Covered: the noise bench prints the hold-buffer share of each side in track, 23.9 uV on the P side (ota_hold_n) and 27.2 uV on the N side (ota_p) at tt (the sign-off run of commit 81f31c7, schematic with wire loads).
    * - DR-8
      - Two 100 kOhm resistors alone exceed the noise budget of the whole single-to-differential stage.
      - Costs margin
-     - R1 and R2 are 50 kOhm, and the hold input is 50 kOhm with 8 pF.
-     - Covered: the noise bench prints the S2D op-amp and resistor shares apart.
+     - R1 and R2 are 50 kOhm, and the hold input is 50 kOhm with 16 pF (8 pF until DR-16 was mended).
+     - Covered: the noise bench prints the S2D op-amp and resistor shares apart, 22.5 and 21.2 uV at tt (the sign-off run of commit 81f31c7).
    * - DR-9
      - With no flicker entry in the budget and 20 um2 devices, the noise reaches 165 uV (75.7 dB).
      - Breaks the 74 dB row below about 11 um2 per device
@@ -60,8 +60,8 @@ The plan of the channel was read by reviewers who had only the specification and
    * - DR-10
      - Reset noise was taken as kT/Cf, but the summing node holds Cf + Cd + Cin.
      - Costs margin
-     - Reset noise is kT (Cf + Cd + Cin) on the summing node. Since the steering swap parks the diode through reset, the parking capacitor stands in for Cd.
-     - Covered: the noise bench adds kT (Cf + Cpark + Cin) with Cin taken as 1 pF and cross-checks it with .noise of the summing node in reset over all frequencies. It also adds the steering term, kT (Cd + Cpark) frozen at the two window edges.
+     - Reset noise is kT (Cf + Cpark + Cin) on the summing node, because the parking capacitor is on it through reset while the diode rests on the op-amp output (DR-41).
+     - Covered: the noise bench takes Cin where vint over the summing node is flat (DR-42, 2.26 pF at tt) and checks the term against the noise of the reset switch and the switches in series with the frozen capacitors, frozen as reset opens, from 1/128 us to the switch edge (33.5 uV against 37.0 uV at tt, the sign-off run of commit 81f31c7). The diode's join and leave are counted with their own checks (DR-43).
    * - R-1
      - A PWM-driven LED whose pulse straddles the sample edge reads up to 4.7% differently with phase, because the hold path lags vint by about 0.6 us and nothing stops the integration first.
      - Costs accuracy with pulsed light
@@ -85,13 +85,13 @@ The plan of the channel was read by reviewers who had only the specification and
    * - DR-12
      - A pulse still on when the window closes leaves Cd (1 + CL/Cf)/gm of its current on the parked diode, 0.27 to 0.37% of a 12.8 us pulse with 0.3 mS.
      - Breaks the row ``pulsed_light``
-     - The integrators' input pair is 200/1 um at 30 uA each, and the steering switch 16 um wide in each polarity, because its on-resistance adds to 1/gm.
-     - Covered: ``pulsed_light`` at every corner, and the stability bench prints ``integrator_gm_ms`` in every corner and temperature.
+     - The integrators' input pair carries 30 uA on each side (400/2 um since DR-41, 200/1 um before), and the steering switch is an NMOS of 30 um, because its on-resistance adds to 1/gm.
+     - Covered: ``pulsed_light`` at every corner, 0.153% at worst (ff, the sign-off run of commit 81f31c7), and the stability bench prints ``integrator_gm_ms`` in every corner and temperature, at least 0.50 mS.
    * - DR-13
      - With the diode on the summing node through reset, its current flows in the reset switch and Cf opens holding I Ron, so the reading depends on T and late light in reset is partly counted.
      - Costs margin
-     - The diodes stay parked through reset and the settle cycle, and integrate opens and closes the window on the same switch.
-     - Covered: the channel and linearity benches run the revised frame, and the row ``model_agreement`` compares one full-scale frame at T = 128 us on transistors, with the extracted core, against the model, whose window counts only while integrate is high.
+     - The diodes rest off the summing node through reset, so none of their current flows in the reset switch. They were parked on vcm through reset and a settle cycle until DR-41. Since then they rest on their op-amp outputs through a 5-cycle reset, and the window opens on the edge on which reset falls and integrate rises.
+     - Covered: the channel and linearity benches run the frame through the sequencer RTL, and the row ``model_agreement`` compares one full-scale frame at T = 128 us on transistors, with the extracted core, against the model. Light that is on as the window opens now leaves the op-amp's input error of carrying it on the summing node, which ``pulsed_light`` sees in its pulse split across both edges. The model does not count it (Known limitations in the README).
    * - DR-14
      - The summing nodes leak about 80 pA each at ff and 125 C, which cancels in Vdiff only as far as they leak alike, and the steering swap adds one more junction to each.
      - Costs margin
@@ -106,27 +106,27 @@ The plan of the channel was read by reviewers who had only the specification and
      - The noise estimate counted one kT C at each window edge, the capacitor that joins the summing node. The one that leaves takes kT C too, with the op-amp noise on the summing node frozen in it, and the integrator op-amps' flicker sees a gain of 1 + (Cd + Cpark)/Cf over the frame. Counted in full the estimate was 109.3 uV, 79.23 dB, not 80.2 dB.
      - A stated figure is untrue, and the 80 dB stretch is not shown
      - The noise bench prints kT C for each of the four moves, the frozen op-amp share from .noise of the summing node between 7.8 kHz and the switch edge (100 MHz for the diode, set by the 5 ns gate edge, 60 MHz for the parking capacitor, set by its switch on 8 pF), and the integrator op-amps' flicker scaled to the frame's gain. The dynamic range was earned back on the hold side: 16 pF hold capacitors, which halve the noise band of the S2D stage and the hold (with the 8-cycle stop of DR-31), and hold buffers whose input pairs carry most of their noise current (ota_p re-sized, the P buffer on its own op-amp ota_hold_n).
-     - Covered: the row ``dynamic_range`` at tt judges the full estimate, 80.2 dB at tt in the CI run of commit 626b671 against 79.2 dB counted in full before the hold changes, and the stretch row is met. The parking capacitor stays at 8 pF (DR-32).
+     - Covered: the row ``dynamic_range`` at tt judges the full estimate. It read 79.2 dB counted in full before the hold changes and 80.2 dB after them (CI run of commit 626b671). With the steering of DR-41 and the checks of DR-43 it reads 81.1 dB, and the other end of the method's spread 81.8 dB (the sign-off run of commit 81f31c7). The parking capacitor stays at 8 pF (DR-32).
    * - DR-17
      - The reset cross-check integrated .noise of the summing node to 10 GHz (106 uV, most of it above any switch edge) and was never compared with the kT C term.
      - A check that checks nothing
-     - Every cross-check integrates .noise only up to the switch edge, and ``benches/noise_shares.tcl`` fails when the reset check or a joining move is more than 30% from its kT C term, or a leaving move's plate noise is more than 30% above its kT C plus frozen share. 30% still catches a lost integrator or move (41%). The plate noise of a leaving move reads about 26% below the sum, because the switch's own noise is in both terms, so the estimate is on the safe side.
-     - Covered: the tests ``reset-check-high``, ``reset-check-low`` and their neighbours in ``tests/noise_shares.test`` feed the script disagreeing pairs and see it fail.
+     - Every cross-check integrates .noise only up to the switch edge and compares it with its own term in ``benches/noise_shares.tcl``, which fails beyond 30%. 30% still catches a lost integrator or move (41%). Since DR-43 each check takes only its own switches' noise.
+     - Covered: the tests ``reset-check-high``, ``reset-check-low``, ``diode-joins-check-high``, ``leaving-plate-higher`` and their neighbours in ``tests/noise_shares.test`` feed the script disagreeing pairs and see it fail.
    * - DR-18
      - The integrators' offset difference reaches Vdiff times 2 (1 + (Cd + Cpark)/Cf), 6.5 at 8 pF against 3.1 at 32 pF, and the offset row ran at 32 pF only.
      - An unmeasured row
-     - The row ``offset_small`` judges the zero-light Vdiff at cap_sel 0 in 8 mismatch samples, beside ``offset`` at 32 pF.
-     - Covered: ``offset_small`` reads at most 17.6 mV in its 8 samples at tt (CI run of commit 626b671), with a standard deviation of 9.0 mV, so its margin is about two standard deviations. The first run, on the transmission-gate switches, read 22.06 mV in one sample. Larger integrator input pairs would widen the margin and belong to the core's redraw.
+     - The row ``offset_small`` judges the zero-light Vdiff at cap_sel 0 beside ``offset`` at 32 pF, both over 32 mismatch samples since DR-41.
+     - Covered: both rows at tt (DR-41 gives the figures). The first run, on the transmission-gate switches, read 22.06 mV in one of 8 samples.
    * - DR-19
      - Each summing node leaked about 500 pA at ff and 125 C from the PMOS halves of its switches, and ngspice's mismatch does not vary junction leakage, so a 20% difference between the halves (3.5 mV of Vdiff at 8 pF and 128 us) was never seen.
      - Costs accuracy hot, unstated
      - Every switch of the integrator array is an NMOS alone (DR-33). The residual leak and the Vdiff error of a 20% leak difference are stated in the datasheet.
-     - Covered: the row ``summing_node_leak`` judges the net leak of one summing node at 8 pF (bench ``integrator_leak``, -2.97 pA at ff) and the row ``leak_mismatch`` the Vdiff error of a dark frame at 8 pF and 128 us with 20% more leak on the replica, applied by the bench as a current (-0.020 mV at ff), both at every corner of ``signoff/mitlux.toml``.
+     - Covered: the row ``summing_node_leak`` judges the net leak of one summing node at 8 pF (bench ``integrator_leak``, -4.03 pA at ff) and the row ``leak_mismatch`` the Vdiff error of a dark frame at 8 pF and 128 us with 20% more leak on the replica, applied by the bench as a current (-0.024 mV at ff), both at every corner of ``signoff/mitlux.toml`` (the sign-off run of commit 81f31c7).
    * - DR-20
      - The largest gate-source voltage reached 3.87 V at ff, 3.6 V and 125 C (3.93 V at -40 C), from the latch node na of the level shifters undershooting vssa when the input falls.
      - Reliability
      - An NMOS keeper on na, gated by nb, holds na until the common-gate pull-down has moved nb. The undershoot fell to 16 to 42 mV in hand runs of the shifter and to 82 mV in the channel at ff, 3.0 V and 125 C (crossings run). An overshoot of na when the input rises, 55 to 78 mV for less than a nanosecond, remains, and the lowest dvdd that toggles at ss rose from 0.86 to 0.93 V.
-     - Partly covered: the channel bench prints ``max_gate_source_v`` and names the device, 3.67 V at ff, 3.6 V and 125 C on a level shifter's driver NMOS, gate na 74 mV above vdda for less than a nanosecond (CI run of commit 626b671). The remaining excursion beyond the rails, at most 83 mV over the crossings, is stated in the datasheet's gate-stress section. Three ways were tried on it (keeper sizes, a cascode on the input pull-down, more capacitance on na), and none brought it to zero, because nb follows the input edge up through the common-gate pull-down and couples into na.
+     - Partly covered: the channel bench prints ``max_gate_source_v`` and names the device, 3.68 V at ff, 3.6 V and 125 C on a level shifter's driver NMOS, its gate na above vdda for less than a nanosecond (the sign-off run of commit 81f31c7). The remaining excursion beyond the rails, at most 83 mV over the crossings, is stated in the datasheet's gate-stress section. Three ways were tried on it (keeper sizes, a cascode on the input pull-down, more capacitance on na), and none brought it to zero, because nb follows the input edge up through the common-gate pull-down and couples into na.
    * - DR-21
      - The supply row counted the level-shifter inputs on dvdd, but the co-simulated sequencer draws no current.
      - A stated figure leaves a part out
@@ -181,17 +181,17 @@ The plan of the channel was read by reviewers who had only the specification and
      - Halving the hold band doubles the hold path's lag, which a 4-cycle stop no longer lets die out (0.9 to 1.9 mV on settling, 0.23 to 0.47% on pulsed light).
      - Breaks settling and pulsed_light at ss
      - The stop phase is 8 cycles, so a frame is T + 14 cycles and the held time stays T - 2. The sequencer, its bench and every bench's frame times follow.
-     - Covered: ``settling`` at ss, -40 and 125 C (0.108 mV at -40 C and 0.088 mV at 125 C), ``pulsed_light`` at every corner, and ``pwm_phase`` once by hand at ss and 125 C (0.138%). The crossings run repeats settling at seven crossings, at most 0.297 mV.
+     - Covered: ``settling`` at every corner, -40 and 125 C, at most 0.296 mV (ff, -40 C, the sign-off run of commit 81f31c7), and ``pulsed_light`` at every corner. The crossings run repeats settling at seven crossings, at most 0.296 mV (``make crossings`` on commit 0bf14c1). A hand run of ``pwm_phase`` at ss and 125 C read 0.138% on the circuit of commit 626b671 and has not been run again.
    * - DR-32
      - 40 uV of steering noise needs a parking capacitor of at most 2.9 pF, while the reset and parked loops fall under 60 degrees below about 5.5 pF, and correlated double sampling adds more noise than it removes.
      - The noise budget cannot be met as first written
      - Steering budgeted at 44 uV with a parking capacitor near 6 pF, correlated double sampling dropped.
-     - Not adopted here: the parking capacitor stays at four 2 pF units, because three units cannot be centred in the core's array, and the dynamic range reaches the stretch row without it (steering 51.6 uV). The stability bench keeps reset and parked at 8 and 32 pF, worst 65.1 degrees at ff and -40 C. Open for the core's redraw, which may size the parking group anew.
+     - Not adopted here: the parking capacitor stays at four 2 pF units, because three units cannot be centred in the core's array. Since DR-41 its plate floats through the window and brings back the charge it took, so its two moves add no noise, and steering reads 35.3 uV at tt with 8 pF (the sign-off run of commit 81f31c7). It still counts in the reset term. The stability bench keeps reset and parked at 8 and 32 pF, worst 63.9 degrees at ff and -40 C. Open for the core's redraw, which may size the parking group anew.
    * - DR-33
      - Balancing the PMOS leak into the summing node with NMOS drains would need thousands of square micrometres and holds at one supply only.
      - A balance that cannot hold
      - Every switch of the integrator array is an NMOS alone, since all its conducting terminals sit at vcm. The steering switch is 30 um wide, 255 Ohm at ss and -40 C.
-     - Covered: ``integrator_leak`` prints the net leak of a summing node at every corner, -2.97 pA at ff and 125 C against +501 pA with the transmission gates, and the LVS of the drawn core in ``signoff/core.toml`` holds the layout to the NMOS-only array.
+     - Covered: ``integrator_leak`` prints the net leak of a summing node at every corner, -4.03 pA at ff and 125 C (the sign-off run of commit 81f31c7) against +501 pA with the transmission gates, and the LVS of the drawn core in ``signoff/core.toml`` holds the layout to the NMOS-only array.
    * - DR-34
      - Interleaving the lit and covered diodes lets carriers from deep red and near-infrared light reach the covered fingers.
      - The covered diode reads light
@@ -202,3 +202,28 @@ The plan of the channel was read by reviewers who had only the specification and
      - Sign-off misses the macro's own wiring
      - settling and droop on the extracted macro once it is LVS clean, density rules on the macro.
      - Open, for the channel macro.
+   * - DR-41
+     - At cap_sel 0, tt and zero light the 8 samples of ``offset_small`` had a standard deviation of 9.0 mV against the 20 mV limit, so about 3% of parts would fail. The integrators' offset difference reached Vdiff at 2 (1 + (Cd + Cpark)/Cf), 6.5 at 8 pF, because the diode joined the summing node from vcm as the window opened and the parking capacitor as it closed.
+     - Yield loss on the offset row
+     - Reset lasts 5 cycles and each diode rests on its op-amp's output through it, at the summing node's own level, so it joins the node with no step as the window opens on the edge on which reset falls. The parking capacitor's plate floats through the window and brings back the charge it took. The integrators' offset now reaches Vdiff at 2 at every setting. The integrator op-amp's pair is 400/2 um and the single-to-differential op-amps' pair 200/2 um, four times the area each, and the latter's Miller capacitor 6 pF.
+     - Covered: ``offset`` and ``offset_small`` judge 32 fixed-seed samples each on a 16 us window. At tt they read a mean of -0.37 mV, a standard deviation of 2.21 mV and at worst 6.52 mV at 32 pF, and -0.36, 2.20 and 6.54 mV at 8 pF (the sign-off run of commit 81f31c7, extracted), against 0.91, 4.40 and 11.22 mV and 1.97, 7.35 and 17.56 mV on the circuit before (signoff sim of both benches with 32 samples on commit 1f546da's circuit). The aim of a standard deviation of at most 2 mV and a worst sample of at most 5 mV is not quite reached. Split over 32 samples at 8 pF before the S2D pair changed, the integrators gave 1.26 mV and the hold 0.91 mV, and the S2D stage alone now gives 1.49 mV (scratch runs, signoff sim at tt).
+   * - DR-42
+     - The noise bench took the summing node's own capacitance from vint over the summing node at 1 kHz (1.456), where the op-amp's inner nodes add to it, and not where the ratio is flat (1.343 from 1 MHz), so it gave 4.6 pF in place of about 1.0 pF.
+     - A stated figure is false
+     - The bench reads the ratio at 1 and 4 MHz, stops when the two differ by more than 1%, and takes Cin from the flat value. The 1 kHz ratio is kept only as the gain that .noise applies to the flicker.
+     - Covered: the noise bench prints ``summing_node_gain_1meg``, ``summing_node_gain_4meg`` and ``summing_node_cin_pf``, 1.383, 1.380 and 2.26 pF at tt with the pair of DR-41 (the sign-off run of commit 81f31c7).
+   * - DR-43
+     - The reset cross-check integrated the whole summing node in reset (64% the op-amp, 27% the parking-side switch, 0.07% the reset switch), and the steering switch's channel was counted both in its kT/C term and in the summing-node noise frozen with the diode.
+     - A check that cannot show its term
+     - Each kT/C term is checked against the noise of its own switches alone, frozen at its own edge from 1/128 us to the switch edge, and the larger of a term and its check counts. The frozen op-amp noise takes the op-amp's own devices only, and the steering switches' live noise is left out of the window's share. The reset check and the join and leave checks of the diode are the three checks left, since the parking capacitor's moves cancel. The diode's checks read well below kT/Cd, because its wide switches have their corner beyond the op-amp's band, so they fail only on an excess. The estimate is printed with the other end of the method's spread, each term and check at the smaller and the flicker at the window's gain.
+     - Covered: the noise bench at tt (reset check 33.5 uV against 37.0 uV, the diode's join 7.80 uV and leave 4.80 uV against 18.0 uV, 81.1 to 81.8 dB, the sign-off run of commit 81f31c7), and the tests ``reset-check-high``, ``reset-check-low``, ``reset-check-counts``, ``diode-joins-check-high``, ``diode-joins-check-lower``, ``leaving-plate-higher`` and ``no-switch`` in ``tests/noise_shares.test``.
+   * - DR-44
+     - The review table's DR-7, DR-8, DR-10 and DR-12, the dark-current curve, the over-range prose, the design notes' model figures and the hold fault's comment described older circuits.
+     - A stated figure is false
+     - Each figure regenerated from the run of the circuit that lands, or withdrawn.
+     - Covered: the README, the datasheet and the design notes quote the sign-off run of commit 81f31c7. The dark-current curve (``make curves``) and the model records (``make records``) were run again on that circuit.
+   * - DR-45
+     - Eleven review cases were open while the README called every row built and met, and the datasheet said that dark current cancels up to 125 C with no caveat.
+     - Open cases hidden from the user
+     - A section "Known limitations" in the README and in the datasheet gives each open case in one line with what closes it.
+     - Covered by the two documents.

@@ -90,9 +90,10 @@ def dark_shift(curves, out):
         if not match:
             fail(f"unexpected run folder {folder}")
         values = figures(os.path.join(folder, "run.log"))
-        if "vdiff_dark0_v" not in values or "vdiff_dark_v" not in values:
-            fail(f"{folder} lacks its readings")
-        shift = 1000 * (values["vdiff_dark_v"] - values["vdiff_dark0_v"])
+        # The deck's own shift keeps the digits that two absolute readings lose.
+        if "shift_mv" not in values:
+            fail(f"{folder} lacks its reading")
+        shift = values["shift_mv"]
         points.setdefault(float(match.group(2)), []).append((float(match.group(1)), shift))
     if len(points) != 3:
         fail(f"the dark curve run has {len(points)} temperatures, not 3")

@@ -23,10 +23,9 @@ xsteern pd integrate sum vssa sg13_hv_nmos w=30u l=0.6u ng=4 ; 255 Ohm at ss and
 
 * parked diode, on the op-amp output through reset and on vcm through stop and gap
 * In reset the output sits at the summing node's own level, offset included, so the
-* diode joins the summing node with no step and the op-amp's offset is not moved onto
-* Cf. The output also takes the diode's current, so none flows in the reset switch.
-* The diode's current flows through both switches in reset, and its drop there is
-* moved onto Cf as the diode joins, so the two are as wide as the steering switch.
+* diode joins the summing node with no step and no offset moves onto Cf. Its current
+* flows in xdparkn and xdrestn, not in the reset switch, and their drop joins the
+* summing node with the diode, so both are as wide as the steering switch.
 xdparkn dmid integrateb pd vssa sg13_hv_nmos w=30u l=0.6u ng=4 ; carries up to 1 uA at full scale with T = 16 us
 xdrestn out reset dmid vssa sg13_hv_nmos w=30u l=0.6u ng=4 ; same as xdparkn
 xdvcmn vcm resetb dmid vssa sg13_hv_nmos w=3u l=0.6u ; same as a bank park switch
