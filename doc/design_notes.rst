@@ -159,6 +159,9 @@ Wire loads of the loop fixture
 Parking capacitor kept at 8 pF
    The plan's noise budget asks for a parking capacitor near 6 pF (DR-32). It is four 2 pF units of the core's common-centroid array, and three units cannot be centred in its middle row, while 6 pF would gain only about 0.3 dB. Since DR-41 its plate floats through the window and its moves add no noise, only its share of the reset term. The dynamic range reads 81.1 dB with 8 pF, so it stays at 8 pF, where the worst parked or reset loop keeps 63.9 degrees (ff, -40 C, the sign-off run of commit 81f31c7).
 
+Core's dark bench at ss on Magic's netlist
+   With the diodes resting on the op-amp outputs through reset, the core's own row core_dark, which runs Magic's netlist of the core before the finger merge, stopped at ss and -40 C on "timestep too small" at vdda 2.79 us into the supply ramp, and printed no figure (signoff run of signoff/core.toml on commit 81f31c7). The channel's benches on the merged netlist ran through. A 1 TOhm shunt on every node with 50 transient iterations carried the ramp through in the deck, and the row reads 0.0008 mV at ss, 0.0021 mV at tt and 0.003 mV at ff (sign-off run of commit 0bf14c1). The shunt draws about 1.5 pA from each summing node, the same on both, which cancels in Vdiff. A run with the time step held to 20 ns was stopped unfinished.
+
 Transient operating points at power-up
    signoff notes that the operating point of channel, dark, leak_mismatch, linearity, settling, pwm_phase, overrange and core_dark converged only through ngspice's transient fallback (sign-off runs of commits 81f31c7 and 0bf14c1). In each of them vdda, dvdd and vcm ramp from zero over 5 us, so at t = 0 the supplies are at 0 V with only the 10 uA bias current flowing, and the hold nodes, the summing nodes and the level-shifter latches have no DC path, which leaves the matrix singular. The fallback starts every node at 0 V, which is the state of an unpowered channel. The sequencer holds reset from power-up, which rests both diodes on their op-amp outputs, the level shifters resolve while vdda ramps, and every figure is read after the first frame's 5 reset cycles, which start at 10.5 us, so no figure depends on the operating point.
 
