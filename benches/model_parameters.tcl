@@ -1,14 +1,13 @@
 # Mitlux model parameters from block runs
 
-# Times of the integrator deck, in seconds after the window opens or closes
+# Light of the integrator's and the core's runs, and the step of the stage deck
+# The decks print the spans between their readings themselves.
 namespace eval model_deck {
     variable full32_a 125e-9
     variable full8_a 31.25e-9
-    variable ramp_s 126e-6
-    variable open_s 1.1e-6
-    variable close_s 3.5e-6
-    variable step_s 1e-6
-    variable droop_s 50e-6
+    variable core_full32_a 1e-6
+    variable core_full8_a 250e-9
+    variable diode_c 10e-12
     variable stage_step_v 0.5
 }
 
@@ -40,32 +39,124 @@ proc model_value {figures run name} {
     return $value
 }
 
-# Turn the integrator, stage, hold and supply runs into the model's parameters
-proc model_parameters {integrator stage hold supply} {
-    namespace upvar model_deck full32_a full32_a full8_a full8_a ramp_s ramp_s \
-        open_s open_s close_s close_s step_s step_s droop_s droop_s \
-        stage_step_v stage_step_v
-
-    # Ramps of the integrator
-    # The dark run gives the leakage ramp, which the light runs carry too.
-    set dark_ramp [model_value $integrator dark ramp_v]
-    set ramp32 [model_value $integrator full32 ramp_v]
-    set ramp8 [model_value $integrator full8 ramp_v]
-    if {$ramp32 - $dark_ramp <= 0 || $ramp8 <= 0} {
-        error "the light runs do not ramp up"
+# Effective capacitance at 32 and 8 pF from a light ramp less the dark ramp of each
+# setting, returned as 32 pF, 8 pF, a bank and the part common to every setting
+proc model_capacitance {figures what dark32 full32 dark8 full8 light32 light8 span} {
+    foreach setting {32 8} dark [list $dark32 $dark8] full [list $full32 $full8] \
+            light [list $light32 $light8] {
+        set dark_ramp [model_value $figures $dark ramp_v]
+        set light_ramp [model_value $figures $full ramp_v]
+        if {$light_ramp - $dark_ramp <= 0} {
+            error "the light run of $what at $setting pF does not ramp up"
+        }
+        set cf($setting) [expr {$light * $span / ($light_ramp - $dark_ramp)}]
     }
-    set cf32 [expr {$full32_a * $ramp_s / ($ramp32 - $dark_ramp)}]
-    set leak [expr {$dark_ramp / $ramp_s * $cf32}]
-    set cf8 [expr {($full8_a + $leak) * $ramp_s / $ramp8}]
-    set bank [expr {($cf32 - $cf8) / 3.0}]
-    set dark_slope [expr {$dark_ramp / $ramp_s}]
+    set bank [expr {($cf(32) - $cf(8)) / 3.0}]
+    set stray [expr {$cf(8) - $bank}]
+    if {$bank <= 0} {
+        error "a bank of $what reads [format %.4g $bank] F, so 32 pF is not above 8 pF"
+    }
+    if {$stray < 0} {
+        error "the stray capacitance of $what reads [format %.4g $stray] F, negative, so its\
+            ramps of 32 and 8 pF disagree with a bank count"
+    }
+    return [list $cf(32) $cf(8) $bank $stray]
+}
 
-    # Steps of the integrator at rest and at the window's edges
-    set reset [model_value $integrator dark settle_offset_v]
-    set open [expr {([model_value $integrator dark open_step_v] - $dark_slope * $open_s) * $cf32}]
-    set close [expr {([model_value $integrator dark close_step_v] - $dark_slope * $close_s) * $cf32}]
-    set input [expr {([model_value $integrator full32 sum_error_v] \
-        - [model_value $integrator dark sum_error_v]) / $full32_a}]
+# Turn the integrator, core, stage and hold runs into the model's parameters
+proc model_parameters {integrator core stage hold} {
+    namespace upvar model_deck full32_a full32_a full8_a full8_a stage_step_v stage_step_v \
+        core_full32_a core_full32_a core_full8_a core_full8_a diode_c diode_c
+    foreach {figures what} [list $integrator "the integrator deck" $core "the core deck"] \
+            run {deck core} {
+        foreach name {ramp_span_s open_span_s close_span_s} {
+            set span($run,$name) [model_value $figures $run $name]
+            if {$span($run,$name) <= 0} {
+                error "the span $name of $what is not positive"
+            }
+        }
+    }
+
+    # Ramps of the integrator alone over 128 us at 32 and 8 pF
+    # Each dark run gives the leakage ramp of its setting, which its light run carries
+    # too. The leak is a summing-node part plus a part for each bank selected, and the
+    # input error a time constant times the slope I / Cf.
+    set ramp_s $span(deck,ramp_span_s)
+    lassign [model_capacitance $integrator "the integrator" dark32 full32 dark8 full8 \
+        $full32_a $full8_a $ramp_s] cf(32) cf(8)
+    foreach setting {32 8} light [list $full32_a $full8_a] {
+        set leak($setting) [expr {[model_value $integrator dark$setting ramp_v] / $ramp_s * $cf($setting)}]
+        set tau($setting) [expr {([model_value $integrator full$setting sum_error_v] \
+            - [model_value $integrator dark$setting sum_error_v]) * $cf($setting) / $light}]
+    }
+    set bank_leak [expr {($leak(32) - $leak(8)) / 3.0}]
+    set node_leak [expr {$leak(8) - $bank_leak}]
+
+    # Capacitance of the drawn core, from its active integrator over a 16 us window
+    # The core's wiring adds to Cf, so the model takes Cf from here.
+    lassign [model_capacitance $core "the core" dark32_active full32_active dark8_active full8_active \
+        $core_full32_a $core_full8_a $span(core,ramp_span_s)] - - bank stray
+
+    # Steps of the core's integrators at rest, and at the window's edges at every setting
+    # Each dark run's step, less its leakage ramp over the step's span, moves the
+    # setting's capacitance by the edge's charge. The two integrators are averaged.
+    set reset 0.0
+    set edges [dict create]
+    foreach half {active replica} {
+        set reset [expr {$reset + [model_value $core dark32_$half settle_offset_v] / 2.0}]
+    }
+    foreach setting {8 16 24 32} banks {1 2 3 4} {
+        set capacitance [expr {$banks * $bank + $stray}]
+        set open 0.0
+        set close 0.0
+        foreach half {active replica} {
+            set run dark${setting}_$half
+            set slope [expr {[model_value $core $run ramp_v] / $span(core,ramp_span_s)}]
+            set open [expr {$open + ([model_value $core $run open_step_v] \
+                - $slope * $span(core,open_span_s)) * $capacitance / 2.0}]
+            set close [expr {$close + ([model_value $core $run close_step_v] \
+                - $slope * $span(core,close_span_s)) * $capacitance / 2.0}]
+        }
+        dict set edges OPEN_Q$setting $open
+        dict set edges CLOSE_Q$setting $close
+    }
+
+    # Light on at the window's edges, from the core's light runs against its dark runs
+    # At the open, the light run's rise from before the edge to the first reading, less
+    # the dark run's and less the light that the window integrates up to that reading,
+    # is the charge that light on at the edge leaves on Cf. The model counts the diode's
+    # own input error by itself, so that part is taken out. At the close the rise over
+    # the closing step, less the light integrated up to the edge, is its charge. Each
+    # is taken per ampere at 32 and 8 pF and split into a part common to both and a
+    # part that goes as 1 / Cf.
+    set input_tau [expr {($tau(32) + $tau(8)) / 2.0}]
+    foreach setting {32 8} banks {4 1} light [list $core_full32_a $core_full8_a] {
+        set setting_cf($setting) [expr {$banks * $bank + $stray}]
+        set full full${setting}_active
+        set dark dark${setting}_active
+        set rise [expr {[model_value $core $full settle_offset_v] - [model_value $core $dark settle_offset_v] \
+            + [model_value $core $full open_step_v] - [model_value $core $dark open_step_v]}]
+        set open_light($setting) [expr {($rise * $setting_cf($setting) - $light * [model_value $core core open_after_s] \
+            + $diode_c * $input_tau * $light / $setting_cf($setting)) / $light}]
+        set rise [expr {[model_value $core $full close_step_v] - [model_value $core $dark close_step_v]}]
+        set close_light($setting) [expr {($rise * $setting_cf($setting) \
+            - $light * [model_value $core core close_before_s]) / $light}]
+    }
+    set inverse [expr {1.0 / $setting_cf(8) - 1.0 / $setting_cf(32)}]
+    foreach edge {open close} {
+        upvar 0 ${edge}_light per_ampere
+        set per_farad($edge) [expr {($per_ampere(8) - $per_ampere(32)) / $inverse}]
+        set common($edge) [expr {$per_ampere(32) - $per_farad($edge) / $setting_cf(32)}]
+    }
+
+    # Swing of the integrator, from a run at eight times full scale
+    set top [model_value $integrator top8 headroom_v]
+    if {[model_value $integrator top8 ramp_v] > 0.9 * 8.0 * [model_value $integrator full8 ramp_v]} {
+        error "the run at eight times full scale does not reach the integrator's swing"
+    }
+    if {$top <= 0} {
+        error "the integrator's swing reads [format %.4g $top] V below vdda"
+    }
 
     # Transfer of the single-to-differential stage
     # Each run gives the error of outp against vint and of outn against 2 vdvcm - vint.
@@ -79,6 +170,11 @@ proc model_parameters {integrator stage hold supply} {
     set invert_offset [expr {$low_n + $invert * $low_p}]
 
     # Hold time constant, pedestal and droop of each side
+    set step_s [model_value $hold deck step_span_s]
+    set droop_s [model_value $hold deck droop_span_s]
+    if {$step_s <= 0 || $droop_s <= 0} {
+        error "the hold deck's spans are not positive"
+    }
     set taus {}
     foreach side {p n} {
         set first [model_value $hold $side one_error_v]
@@ -91,13 +187,85 @@ proc model_parameters {integrator stage hold supply} {
         set droop($side) [expr {[model_value $hold $side droop_v] / $droop_s}]
     }
 
-    return [dict create \
-        BANK_C $bank STRAY_C [expr {$cf8 - $bank}] RESET_V $reset OPEN_Q $open CLOSE_Q $close \
-        LEAK_A $leak INPUT_R $input \
+    return [dict merge $edges [dict create \
+        BANK_C $bank STRAY_C $stray RESET_V $reset \
+        LEAK_NODE_A $node_leak LEAK_BANK_A $bank_leak \
+        INPUT_TAU $input_tau TOP_V $top \
+        OPEN_LIGHT_S $common(open) OPEN_LIGHT_FS $per_farad(open) \
+        CLOSE_LIGHT_S $common(close) CLOSE_LIGHT_FS $per_farad(close) \
         FOLLOW_GAIN $follow FOLLOW_OFFSET_V $follow_offset \
         INVERT_GAIN $invert INVERT_OFFSET_V $invert_offset \
         HOLD_TAU [expr {([lindex $taus 0] + [lindex $taus 1]) / 2.0}] \
         HOLD_OFFSET_P_V $offset(p) HOLD_OFFSET_N_V $offset(n) \
-        DROOP_P $droop(p) DROOP_N $droop(n) \
-        SUPPLY_A [model_value $supply all supply_a]]
+        DROOP_P $droop(p) DROOP_N $droop(n)]]
+}
+
+# Read the "name = value" lines that the noise shares print into a dict
+proc model_noise_figures {text} {
+    set figures [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
+            if {![string is double -strict $value]} {
+                error "unparsed value in '$line'"
+            }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# Split the noise estimates of 32 and 8 pF into the model's draws
+# Each estimate is the rms of Vdiff in uV. The integrators' own terms reach Vdiff
+# times 2 from each of two integrators, so one integrator's draw at vint is their
+# power over 8. The rest, the stage, the hold, the bias and what no group names, is
+# taken from 32 pF and given to the hold sides: each side its own buffer and input
+# and half of what is common. The draws then add up to each estimate in Vdiff.
+proc model_noise {noise32 noise8} {
+    set own {share_reset_uv share_steer_open_diode_joins_uv share_steer_close_diode_leaves_uv
+        share_frozen_opamp_uv share_integrator_flicker_uv share_integrator_opamps_uv
+        share_integrator_switches_uv}
+    foreach setting {32 8} figures [list $noise32 $noise8] {
+        foreach name [concat noise_uv $own] {
+            if {![dict exists $figures $name]} {
+                error "no $name in the noise run at $setting pF"
+            }
+            if {!([dict get $figures $name] >= 0)} {
+                error "$name at $setting pF is [dict get $figures $name]"
+            }
+        }
+        set total($setting) [expr {([dict get $figures noise_uv] * 1e-6) ** 2}]
+    }
+    set integrators 0.0
+    foreach name $own {
+        set integrators [expr {$integrators + ([dict get $noise32 $name] * 1e-6) ** 2}]
+    }
+    set rest [expr {$total(32) - $integrators}]
+    if {$rest < 0} {
+        error "the integrators' terms exceed the noise estimate at 32 pF"
+    }
+    foreach side {p n} {
+        set power 0.0
+        foreach part [list hold_buffer_$side hold_input_$side] {
+            if {![dict exists $noise32 share_${part}_uv]} {
+                error "no share_${part}_uv in the noise run at 32 pF"
+            }
+            set power [expr {$power + ([dict get $noise32 share_${part}_uv] * 1e-6) ** 2}]
+        }
+        set side_power($side) $power
+    }
+    set common [expr {$rest - $side_power(p) - $side_power(n)}]
+    if {$common < 0} {
+        error "the hold sides' terms exceed what the integrators leave of the estimate"
+    }
+    foreach setting {32 8} {
+        set own_power [expr {$total($setting) - $rest}]
+        if {$own_power <= 0} {
+            error "the noise estimate at $setting pF leaves nothing to the integrators"
+        }
+        set int($setting) [expr {sqrt($own_power / 8.0)}]
+    }
+    return [dict create \
+        NOISE_INT32_V $int(32) NOISE_INT8_V $int(8) \
+        NOISE_P_V [expr {sqrt($side_power(p) + $common / 2.0)}] \
+        NOISE_N_V [expr {sqrt($side_power(n) + $common / 2.0)}]]
 }

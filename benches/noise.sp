@@ -29,15 +29,28 @@ btemp temp_node 0 v = temper
 * Each probe is the charge that an edge freezes, over Cf and times sqrt(8) (vint to
 * Vdiff is 2, and the two integrators add in power), so .noise of a probe gives every
 * device's share of that term. The control block sets the capacitances.
-.param probe_cf=32p probe_cpark=8p probe_cdiode=10p probe_cin=1p
-bprobenode probe_node 0 v = {sqrt(8) / probe_cf} * ({probe_cf / 4} * (v(xarraya.bank0) + v(xarraya.bank1) + v(xarraya.bank2) + v(xarraya.bank3) - 4 * v(vint)) + {probe_cpark} * (v(xarraya.park) - v(vcm)) + {probe_cin} * v(suma))
+* A deselected bank sits between vint and vcm, outside the summing node, so its
+* charge counts only where probe_extra is 1.
+.param probe_cf=32p probe_extra=1 probe_cpark=8p probe_cdiode=10p probe_cin=1p
+bprobenode probe_node 0 v = {sqrt(8) / probe_cf} * ({probe_cf / (1 + 3 * probe_extra)} * (v(xarraya.bank0) - v(vint) + {probe_extra} * (v(xarraya.bank1) + v(xarraya.bank2) + v(xarraya.bank3) - 3 * v(vint))) + {probe_cpark} * (v(xarraya.park) - v(vcm)) + {probe_cin} * v(suma))
 bprobewindow probe_window 0 v = v(probe_node) + {sqrt(8) * probe_cdiode / probe_cf} * v(pd_lit)
 bprobediode probe_diode 0 v = {sqrt(8) * probe_cdiode / probe_cf} * v(pd_lit)
 bprobesum probe_sum 0 v = {sqrt(8) * probe_cdiode / probe_cf} * v(suma)
 
+* capacitor setting: every bank, 32 pF, or bank 0 alone, 8 pF with noise_banks = 0
+* The row's run is at 32 pF. The model bench runs both settings for its reading noise.
+.param noise_banks = 1
+.csparam noise_banks = {noise_banks}
+
 .control
 setplot const
-let cf = 32p
+if (noise_banks <> 0) and (noise_banks <> 1)
+  echo "error: noise_banks is $&noise_banks, not 0 or 1"
+  quit 1
+end
+let cf = 8p + 24p * noise_banks
+let cf_pf = cf * 1e12
+echo "setting_cf_pf = $&cf_pf"
 let cdiode = 10p
 let cpark = 8p
 let boltzmann = 1.380649e-23
@@ -50,10 +63,10 @@ set edge_hz = 100meg
 * frame alike and is counted with the integrator op-amps' flicker.
 set frame_hz = 7.8k
 
-* integrate at 32 pF with the hold in track and no light
+* integrate at the deck's setting with the hold in track and no light
 alterparam reset_on = 0
 alterparam integrate_on = 1
-alterparam banks_on = 1
+alterparam banks_on = $&noise_banks
 alterparam vint_rise = 0
 reset
 
@@ -105,9 +118,18 @@ echo "summing_node_gain_4meg = $&gain_4meg"
 * take the summing node's own capacitance where the gain is flat
 * Below about 300 kHz the op-amp's inner nodes add to it (1.456 at 1 kHz against
 * 1.343), and above about 10 MHz the switch resistances do. Fail when the two readings
-* differ by more than 1%. That is 0.43 pF at 32 pF, half a percent of the reset term,
-* so a wider spread means that the gain is no longer flat between them.
-if abs(gain_4meg - gain_1meg) > 0.01 * gain_1meg
+* of Cin differ by more than 0.43 pF at 32 pF, 1% of the gain and half a percent of
+* its reset term, so a wider spread means that the gain is no longer flat between
+* them. At 8 pF the bank switch's pole lies four times lower and the readings spread
+* by 0.37 pF at tt and 0.44 pF at ff. The larger is kept, so a spread of up to 0.6 pF
+* puts the reset term at most 1.5% high there.
+let cin_1meg = (gain_1meg - 1) * cf - cdiode
+let cin_4meg = (gain_4meg - 1) * cf - cdiode
+let cin_spread = 0.43p
+if noise_banks = 0
+  let cin_spread = 0.6p
+end
+if abs(cin_4meg - cin_1meg) > cin_spread
   echo "error: the summing node's gain is not flat, $&gain_1meg at 1 MHz against $&gain_4meg at 4 MHz"
   quit 1
 end
@@ -141,6 +163,7 @@ echo "steer_close_diode_leaves_uv = $&diode_uv"
 
 * set the probes to the capacitances above
 alterparam probe_cf = $&cf
+alterparam probe_extra = $&noise_banks
 alterparam probe_cpark = $&cpark
 alterparam probe_cdiode = $&cdiode
 alterparam probe_cin = $&cin
@@ -196,7 +219,7 @@ print all > noise_frozen_close.txt
 let close_uv = sqrt(onoise_total) * 1e6
 echo "frozen_close_node_uv = $&close_uv"
 
-* hold reset at 32 pF
+* hold reset at the same setting
 alterparam reset_on = 1
 alterparam integrate_on = 0
 reset

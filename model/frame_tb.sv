@@ -8,10 +8,22 @@ module frame_tb;
     parameter real BANK_C          = 8.0e-12;
     parameter real STRAY_C         = 0.0;
     parameter real RESET_V         = 0.0;
-    parameter real OPEN_Q          = 0.0;
-    parameter real CLOSE_Q         = 0.0;
-    parameter real LEAK_A          = 0.0;
-    parameter real INPUT_R         = 2.0e3;
+    parameter real OPEN_Q8         = 0.0;
+    parameter real OPEN_Q16        = 0.0;
+    parameter real OPEN_Q24        = 0.0;
+    parameter real OPEN_Q32        = 0.0;
+    parameter real CLOSE_Q8        = 0.0;
+    parameter real CLOSE_Q16       = 0.0;
+    parameter real CLOSE_Q24       = 0.0;
+    parameter real CLOSE_Q32       = 0.0;
+    parameter real OPEN_LIGHT_S    = 0.0;
+    parameter real OPEN_LIGHT_FS   = 0.0;
+    parameter real CLOSE_LIGHT_S   = 0.0;
+    parameter real CLOSE_LIGHT_FS  = 0.0;
+    parameter real LEAK_NODE_A     = 0.0;
+    parameter real LEAK_BANK_A     = 0.0;
+    parameter real INPUT_TAU       = 48e-9;
+    parameter real TOP_V           = 0.5;
     parameter real FOLLOW_GAIN     = 1.0;
     parameter real FOLLOW_OFFSET_V = 0.0;
     parameter real INVERT_GAIN     = 1.0;
@@ -21,7 +33,11 @@ module frame_tb;
     parameter real HOLD_OFFSET_N_V = 0.0;
     parameter real DROOP_P         = 0.0;
     parameter real DROOP_N         = 0.0;
-    parameter real SUPPLY_A        = 0.45e-3;
+    parameter real NOISE_INT8_V    = 0.0;
+    parameter real NOISE_INT32_V   = 0.0;
+    parameter real NOISE_P_V       = 0.0;
+    parameter real NOISE_N_V       = 0.0;
+    parameter int  NOISE_SEED      = 1;
 
     // supplies, frame settings and light
     parameter real VDDA     = 3.3;
@@ -56,12 +72,19 @@ module frame_tb;
     );
 
     channel #(
-        .BANK_C(BANK_C), .STRAY_C(STRAY_C), .RESET_V(RESET_V), .OPEN_Q(OPEN_Q),
-        .CLOSE_Q(CLOSE_Q), .LEAK_A(LEAK_A), .INPUT_R(INPUT_R),
+        .BANK_C(BANK_C), .STRAY_C(STRAY_C), .RESET_V(RESET_V),
+        .OPEN_Q8(OPEN_Q8), .OPEN_Q16(OPEN_Q16), .OPEN_Q24(OPEN_Q24), .OPEN_Q32(OPEN_Q32),
+        .CLOSE_Q8(CLOSE_Q8), .CLOSE_Q16(CLOSE_Q16), .CLOSE_Q24(CLOSE_Q24), .CLOSE_Q32(CLOSE_Q32),
+        .OPEN_LIGHT_S(OPEN_LIGHT_S), .OPEN_LIGHT_FS(OPEN_LIGHT_FS),
+        .CLOSE_LIGHT_S(CLOSE_LIGHT_S), .CLOSE_LIGHT_FS(CLOSE_LIGHT_FS),
+        .LEAK_NODE_A(LEAK_NODE_A), .LEAK_BANK_A(LEAK_BANK_A),
+        .INPUT_TAU(INPUT_TAU), .TOP_V(TOP_V),
         .FOLLOW_GAIN(FOLLOW_GAIN), .FOLLOW_OFFSET_V(FOLLOW_OFFSET_V),
         .INVERT_GAIN(INVERT_GAIN), .INVERT_OFFSET_V(INVERT_OFFSET_V),
         .HOLD_TAU(HOLD_TAU), .HOLD_OFFSET_P_V(HOLD_OFFSET_P_V), .HOLD_OFFSET_N_V(HOLD_OFFSET_N_V),
-        .DROOP_P(DROOP_P), .DROOP_N(DROOP_N), .SUPPLY_A(SUPPLY_A)
+        .DROOP_P(DROOP_P), .DROOP_N(DROOP_N),
+        .NOISE_INT8_V(NOISE_INT8_V), .NOISE_INT32_V(NOISE_INT32_V),
+        .NOISE_P_V(NOISE_P_V), .NOISE_N_V(NOISE_N_V), .NOISE_SEED(NOISE_SEED)
     ) analog_part (
         .vdda(vdda), .vssa(0.0), .dvdd(dvdd), .vcm(vcm), .ibias(ibias),
         .pd_lit(pd_lit), .pd_dark(pd_dark),
@@ -104,11 +127,13 @@ module frame_tb;
         end
     end
 
-    // Read Vdiff at each rise of valid
+    // Read Vdiff and both held outputs at each rise of valid
     initial begin
         for (frame = 1; frame <= FRAMES; frame++) begin
             @(posedge valid);
-            $display("frame %0d vdiff_v = %.6f", frame, out_p - out_n);
+            $display("frame %0d vdiff_v = %.9f", frame, out_p - out_n);
+            $display("frame %0d out_p_v = %.9f", frame, out_p);
+            $display("frame %0d out_n_v = %.9f", frame, out_n);
         end
         $finish;
     end

@@ -42,7 +42,8 @@ proc parameters {corner} {
         }
         dict set values [string toupper $name] $value
     }
-    foreach name {error_pct channel_vdiff_v model_vdiff_v} {
+    foreach name {error_pct channel_vdiff_v model_vdiff_v small_error_pct small_channel_vdiff_v
+            small_model_vdiff_v noise32_uv noise8_uv} {
         if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
             fail "the model bench printed no $name at $corner"
         }
@@ -55,11 +56,13 @@ proc parameters {corner} {
 }
 
 # Run the model for some frames and return the Vdiff of each
+# The model's reading noise is off unless the settings turn it on.
 proc frames {values corner settings} {
     global root out supplies
     set flags {}
-    dict for {name value} $values {
-        if {![string match bench_* $name]} {
+    set silent [dict create NOISE_INT32_V 0.0 NOISE_INT8_V 0.0 NOISE_P_V 0.0 NOISE_N_V 0.0]
+    dict for {name value} [dict merge $values $silent] {
+        if {![string match bench_* $name] && ![dict exists $settings $name]} {
             lappend flags -Pframe_tb.$name=$value
         }
     }
@@ -168,6 +171,28 @@ foreach corner $corners {
         fail "PWM phase at $corner: $worst"
     }
     dict set records $corner pwm $worst
+
+    # Reading noise of 1,000 dark frames at 16 us, 32 and 8 pF, with the model's noise on
+    # and its first seed
+    foreach setting {32 8} cap {3 0} {
+        progress "1,000 noisy frames at $setting pF at $corner"
+        set noisy [dict create TINT_SEL 0 CAP_SEL $cap LIT_A 0.0 FRAMES 1000 NOISE_SEED 1]
+        foreach name {NOISE_INT32_V NOISE_INT8_V NOISE_P_V NOISE_N_V} {
+            dict set noisy $name [dict get $values $name]
+        }
+        set readings [frames $values $corner $noisy]
+        if {[catch {spread $readings} rms]} {
+            fail "noise at $setting pF at $corner: $rms"
+        }
+        set table [open [file join $out noise${setting}_$corner.csv] w]
+        puts $table "frame,vdiff_v"
+        set index 0
+        foreach reading $readings {
+            puts $table "[incr index],$reading"
+        }
+        close $table
+        dict set records $corner noise$setting [expr {$rms * 1e6}]
+    }
 }
 
 # Write the record
@@ -180,8 +205,12 @@ puts $doc ""
 puts $doc "These records run the real-number model (model/channel.sv, driven by rtl/sequencer.sv in Icarus)."
 puts $doc "Its parameters at each corner come from the model bench of signoff/mitlux.toml, run by"
 puts $doc "\`\`signoff sim signoff/mitlux.toml model --corner CORNER\`\` in the same make target. That bench"
-puts $doc "simulates the integrator, the single-to-differential stage, the hold and the supply as schematic"
-puts $doc "blocks, and compares one full-scale frame with the channel on transistors with the extracted core."
+puts $doc "simulates the integrator, the single-to-differential stage and the hold as schematic blocks, the"
+puts $doc "drawn core's capacitance, window-edge charges and light at the edges on its extraction, and the noise"
+puts $doc "deck at 32 and 8 pF with the extracted core's wire loads. It compares two frames with"
+puts $doc "the channel on transistors with the extracted core: full scale at 32 pF and 128 us on Vdiff, and"
+puts $doc "full scale at 8 pF and 16 us with 5 nA of dark current on both diodes, on Vdiff and on each held"
+puts $doc "output in % of its half of Vdiff."
 puts $doc "Every figure below comes from the model. The tables behind them are in build/model_records/."
 puts $doc "The model's blocks are linear, so its INL shows only the window and the swing limits. The"
 puts $doc "transistor INL at eight levels is the row linearity of the datasheet."
@@ -195,15 +224,47 @@ puts $doc ".. list-table::"
 puts $doc "   :header-rows: 1"
 puts $doc ""
 puts $doc "   * - Corner"
-puts $doc "     - Model Vdiff (V)"
-puts $doc "     - Transistor Vdiff, extracted core (V)"
-puts $doc "     - Difference (%)"
+puts $doc "     - 32 pF, 128 us: model Vdiff (V)"
+puts $doc "     - transistor Vdiff, extracted core (V)"
+puts $doc "     - difference (%)"
+puts $doc "     - 8 pF, 16 us, 5 nA dark: model Vdiff (V)"
+puts $doc "     - transistor Vdiff, extracted core (V)"
+puts $doc "     - worst difference, Vdiff and held outputs (%)"
 foreach corner $corners {
     set bench [dict get $records $corner bench]
     puts $doc "   * - $corner"
     puts $doc [format "     - %.5f" [dict get $bench bench_model_vdiff_v]]
     puts $doc [format "     - %.5f" [dict get $bench bench_channel_vdiff_v]]
     puts $doc [format "     - %.3f" [dict get $bench bench_error_pct]]
+    puts $doc [format "     - %.5f" [dict get $bench bench_small_model_vdiff_v]]
+    puts $doc [format "     - %.5f" [dict get $bench bench_small_channel_vdiff_v]]
+    puts $doc [format "     - %.3f" [dict get $bench bench_small_error_pct]]
+}
+puts $doc ""
+puts $doc "Parameters"
+puts $doc "----------"
+puts $doc ""
+puts $doc "The parameters that the model bench derived at each corner, as model/channel.sv takes them"
+puts $doc "(SI units: F, V, C, A, s, V/s). A bench of your own sets these, VDDA and DVDD, and NOISE_SEED."
+puts $doc ""
+puts $doc ".. list-table::"
+puts $doc "   :header-rows: 1"
+puts $doc ""
+puts $doc "   * - Parameter"
+foreach corner $corners {
+    puts $doc "     - $corner"
+}
+set names {}
+dict for {name value} [dict get $records [lindex $corners 0] bench] {
+    if {![string match bench_* $name]} {
+        lappend names $name
+    }
+}
+foreach name $names {
+    puts $doc "   * - $name"
+    foreach corner $corners {
+        puts $doc [format "     - %.6g" [dict get $records $corner bench $name]]
+    }
 }
 puts $doc ""
 puts $doc "Records"
@@ -242,5 +303,41 @@ puts $doc ""
 puts $doc "The limits are those of the rows linearity (0.2% of full scale), full_scale (0.87 to 1.15 V)"
 puts $doc "and pulsed_light (0.2%), which the rows themselves hold on transistors at eight levels, at the"
 puts $doc "full-scale setting and at four phases."
+puts $doc ""
+puts $doc "Reading noise"
+puts $doc "-------------"
+puts $doc ""
+puts $doc "The model draws one normal value a frame for each integrator and for each hold side, with the"
+puts $doc "rms that the model bench takes from the noise deck at that corner (an estimate from .noise plus"
+puts $doc "kT/C, at 128 us). Each record runs 1,000 dark frames at 16 us with NOISE_SEED = 1 and gives the"
+puts $doc "spread of Vdiff about its mean (the sample standard deviation). With 1,000 frames the spread"
+puts $doc "itself scatters by about 2.2% rms from seed to seed, so the aim is 5%."
+puts $doc ""
+puts $doc ".. list-table::"
+puts $doc "   :header-rows: 1"
+puts $doc ""
+puts $doc "   * - Corner"
+puts $doc "     - 32 pF: estimate (uV)"
+puts $doc "     - model, 1,000 frames (uV)"
+puts $doc "     - difference (%)"
+puts $doc "     - 8 pF: estimate (uV)"
+puts $doc "     - model, 1,000 frames (uV)"
+puts $doc "     - difference (%)"
+puts $doc "     - Against 5%"
+foreach corner $corners {
+    set bench [dict get $records $corner bench]
+    puts $doc "   * - $corner"
+    set verdicts {}
+    foreach setting {32 8} {
+        set estimate [dict get $bench bench_noise${setting}_uv]
+        set model [dict get $records $corner noise$setting]
+        set difference [expr {100.0 * ($model - $estimate) / $estimate}]
+        puts $doc [format "     - %.2f" $estimate]
+        puts $doc [format "     - %.2f" $model]
+        puts $doc [format "     - %.2f" $difference]
+        lappend verdicts [expr {abs($difference) <= 5.0 ? "$setting pF met" : "$setting pF missed"}]
+    }
+    puts $doc "     - [join $verdicts {, }]"
+}
 close $doc
 progress "wrote doc/model_records.rst"

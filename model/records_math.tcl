@@ -53,3 +53,24 @@ proc worst_deviation {readings reference} {
     }
     return $worst
 }
+
+# Spread of readings about their mean, the rms of a noise record
+# The sample standard deviation, over N - 1.
+proc spread {readings} {
+    if {[llength $readings] < 2} {
+        error "need at least two readings"
+    }
+    set sum 0.0
+    foreach reading $readings {
+        if {![string is double -strict $reading]} {
+            error "not a number: $reading"
+        }
+        set sum [expr {$sum + $reading}]
+    }
+    set mean [expr {$sum / [llength $readings]}]
+    set power 0.0
+    foreach reading $readings {
+        set power [expr {$power + ($reading - $mean) ** 2}]
+    }
+    return [expr {sqrt($power / ([llength $readings] - 1))}]
+}

@@ -55,4 +55,20 @@ test deviation-empty {no readings fail} -body {
     catch {worst_deviation {} 1.0}
 } -result 1
 
+test spread-known {readings of 1, 2, 3 and 4 spread by 1.291 about their mean} -body {
+    rounded [spread {1 2 3 4}]
+} -result 1.291
+
+test spread-offset {an offset common to every reading leaves the spread} -body {
+    rounded [spread {1.0001 0.9999 1.0003 0.9997}]
+} -result 0.0002582
+
+test spread-garbled {a garbled reading fails} -body {
+    catch {spread {1.0 2.0x 3.0}}
+} -result 1
+
+test spread-one {a single reading fails} -body {
+    catch {spread {1.0}}
+} -result 1
+
 cleanupTests
