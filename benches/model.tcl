@@ -81,48 +81,93 @@ proc write_deck {deck path changes} {
     close $channel
 }
 
-# Run ngspice on one deck in a folder and return its log
-proc run_deck {deck folder path log} {
-    global env
-    progress "running $deck in [file tail $folder]"
-    set env(PDK) ihp-sg13g2
-    set code [catch {exec sh -c "cd '$folder' && ngspice -b '$path'" >$log 2>@1} message]
-    set output [read_text $log]
-    if {$code} {
-        fail "$deck failed, see $log: $message"
-    }
-    return $output
+# Each deck of the bench, with its folder, its changed lines and the lane it runs in
+# The decks share no result, so they run in three lanes at once, each lane one deck
+# after another on one thread. The longest, the transistor frame at 32 pF, has a lane
+# with the two short block decks, and at ss each lane takes about three minutes.
+set decks {
+    model_frame       benches/model_frame.sp       {}  a
+    model_hold        benches/model_hold.sp        {}  a
+    model_s2d         benches/model_s2d.sp         {}  a
+    model_core        benches/model_core.sp        {}  b
+    model_frame_small benches/model_frame_small.sp {}  b
+    model_integrator  benches/model_integrator.sp  {}  c
+    noise32           benches/noise.sp             {}  c
+    noise8            benches/noise.sp             {{.param noise_banks = 1} {.param noise_banks = 0}}  c
 }
 
-# Run one deck at this corner and return its "run name = value" lines as a dict
-proc simulate {deck} {
-    global folder
-    set name [file rootname [file tail $deck]]
-    set path [file join $folder $name.sp]
-    write_deck $deck $path {}
-    set output [run_deck $deck $folder $path [file join $folder $name.log]]
-    if {[catch {model_figures $output} figures]} {
-        fail "$deck: $figures"
+# Write every deck, then run the lanes and wait for all of them
+# Each run leaves its exit status beside its log, so a deck that fails is named, and
+# one whose status is missing fails as well.
+proc run_decks {} {
+    global decks folder env
+    set env(PDK) ihp-sg13g2
+    array set lanes {}
+    foreach {name deck changes lane} $decks {
+        if {[string match noise* $name]} {
+            set place [file join $folder $name]
+            file mkdir $place
+            file copy -force [file join $folder .spiceinit] [file join $place .spiceinit]
+            set path [file join $place run.sp]
+            set log [file join $place run.log]
+        } else {
+            set place $folder
+            set path [file join $folder $name.sp]
+            set log [file join $folder $name.log]
+        }
+        write_deck $deck $path $changes
+        file delete -force $log.rc
+        append lanes($lane) "(cd '$place' && ngspice -b '$path' > '$log' 2>&1); echo \$? > '$log.rc'; "
+        dict set ::logs $name $log
+    }
+    set pipes {}
+    foreach lane [lsort [array names lanes]] {
+        set names {}
+        foreach {name deck changes l} $decks {
+            if {$l eq $lane} {
+                lappend names $name
+            }
+        }
+        progress "lane $lane: [join $names {, }]"
+        lappend pipes [open "|sh -c {$lanes($lane)}" r]
+    }
+    foreach pipe $pipes {
+        read $pipe
+        if {[catch {close $pipe} message]} {
+            fail "a lane of decks stopped: $message"
+        }
+    }
+    foreach {name deck changes lane} $decks {
+        set log [dict get $::logs $name]
+        if {![file readable $log.rc]} {
+            fail "$name left no exit status, see $log"
+        }
+        set code [string trim [read_text $log.rc]]
+        if {$code ne "0"} {
+            fail "$name ($deck) failed with status $code, see $log"
+        }
+        progress "$name done"
+    }
+}
+
+# Read the "run name = value" lines of one deck's log as a dict
+proc figures_of {name} {
+    set log [dict get $::logs $name]
+    if {[catch {model_figures [read_text $log]} figures]} {
+        fail "$name: $figures"
     }
     return $figures
 }
 
-# Run the noise deck at one capacitor setting in a folder of its own, then its shares
-# The deck and the shares script write and read their files in the run folder, as
-# under signoff, so each setting has its own.
-proc simulate_noise {setting banks} {
-    global folder root
-    set place [file join $folder noise$setting]
-    file mkdir $place
-    file copy -force [file join $folder .spiceinit] [file join $place .spiceinit]
-    set path [file join $place run.sp]
-    write_deck benches/noise.sp $path [list {.param noise_banks = 1} ".param noise_banks = $banks"]
-    set output [run_deck benches/noise.sp $place $path [file join $place run.log]]
-    if {![regexp -line {^setting_cf_pf = (\S+)$} $output -> cf] || abs($cf - $setting) > 1e-6} {
+# Read the noise shares of one setting's run folder
+proc noise_of {name setting} {
+    global root
+    set log [dict get $::logs $name]
+    if {![regexp -line {^setting_cf_pf = (\S+)$} [read_text $log] -> cf] || abs($cf - $setting) > 1e-6} {
         fail "the noise deck did not run at $setting pF"
     }
     progress "reading the noise shares at $setting pF"
-    if {[catch {exec tclsh [file join $root benches noise_shares.tcl] $place 2>@1} shares]} {
+    if {[catch {exec tclsh [file join $root benches noise_shares.tcl] [file dirname $log] 2>@1} shares]} {
         fail "noise shares at $setting pF: $shares"
     }
     if {[catch {model_noise_figures $shares} figures]} {
@@ -172,21 +217,18 @@ proc channel_reading {figures deck names} {
 }
 
 write_spiceinit
+set logs [dict create]
+run_decks
 
-# Simulate the blocks
-set integrator [simulate benches/model_integrator.sp]
-set core [simulate benches/model_core.sp]
-set stage [simulate benches/model_s2d.sp]
-set hold [simulate benches/model_hold.sp]
-
-# Derive the model's parameters
-if {[catch {model_parameters $integrator $core $stage $hold} parameters]} {
+# Derive the model's parameters from the blocks
+if {[catch {model_parameters [figures_of model_integrator] [figures_of model_core] \
+        [figures_of model_s2d] [figures_of model_hold]} parameters]} {
     fail $parameters
 }
 
 # Take the reading noise from the noise deck at 32 and 8 pF
-set noise32 [simulate_noise 32 1]
-set noise8 [simulate_noise 8 0]
+set noise32 [noise_of noise32 32]
+set noise8 [noise_of noise8 8]
 if {[catch {model_noise $noise32 $noise8} noise]} {
     fail $noise
 }
@@ -203,7 +245,7 @@ set silent [dict create NOISE_INT32_V 0.0 NOISE_INT8_V 0.0 NOISE_P_V 0.0 NOISE_N
 
 # One full-scale frame, 32 pF and 128 us, on Vdiff
 set model [run_model $parameters [dict merge $silent [dict create TINT_SEL 7 CAP_SEL 3 LIT_A 125e-9 DARK_A 0.0]]]
-set channel [channel_reading [simulate benches/model_frame.sp] benches/model_frame.sp vdiff_v]
+set channel [channel_reading [figures_of model_frame] benches/model_frame.sp vdiff_v]
 set model_vdiff [dict get $model vdiff_v]
 set channel_vdiff [dict get $channel vdiff_v]
 set difference [expr {100.0 * ($model_vdiff - $channel_vdiff) / $channel_vdiff}]
@@ -216,7 +258,7 @@ puts [format "error_pct = %.4f" [expr {abs($difference)}]]
 # both diodes, on Vdiff and on each held output from vcm
 # A held output's error is taken in % of its half of the transistors' Vdiff.
 set model [run_model $parameters [dict merge $silent [dict create TINT_SEL 0 CAP_SEL 0 LIT_A 255e-9 DARK_A 5e-9]]]
-set channel [channel_reading [simulate benches/model_frame_small.sp] benches/model_frame_small.sp {vdiff_v out_p_v out_n_v}]
+set channel [channel_reading [figures_of model_frame_small] benches/model_frame_small.sp {vdiff_v out_p_v out_n_v}]
 set channel_vdiff [dict get $channel vdiff_v]
 if {abs($channel_vdiff) < 0.1} {
     fail "the transistor frame at 8 pF reads $channel_vdiff V, far below its full scale"

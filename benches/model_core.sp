@@ -96,7 +96,6 @@ let t_stop = window_close + 2.5u
 let ramp_span = t_last - t_first
 let open_span = t_first - t_settle
 let close_span = t_stop - t_last
-echo "core ramp_span_s = $&ramp_span"
 echo "core open_span_s = $&open_span"
 echo "core close_span_s = $&close_span"
 let open_after = t_first - window_open
@@ -178,6 +177,7 @@ foreach run 0 1 2 3 4 5
     let open_step = first_v - settle_v
     let ramp = last_v - first_v
     let close_step = stop_v - last_v
+    echo "$label ramp_span_s = $&const.ramp_span"
     echo "$label settle_offset_v = $&settle_v"
     echo "$label open_step_v = $&open_step"
     echo "$label ramp_v = $&ramp"

@@ -19,7 +19,8 @@ idark pd_dark 0 {5n + 0}
 
 .control
 save v(out_p) v(out_n) v(valid) v(vcm)
-tran 50n 52u
+* valid rises at 41.5 us
+tran 50n 43u
 let vdiff = v(out_p) - v(out_n)
 let side_p = v(out_p) - v(vcm)
 let side_n = v(out_n) - v(vcm)

@@ -6,9 +6,9 @@
 .param light = 0
 .param reset_end = 15.5u
 .param window_open = {reset_end}
-.param window_close = 143.5u
+.param window = 128u
+.param window_close = {window_open + window}
 .csparam window_open = {window_open}
-.csparam window_close = {window_close}
 
 * supplies, vcm and bias
 vvdda vdda 0 {vdd}
@@ -48,12 +48,8 @@ cfollower vint 0 0.4p
 save v(vint) v(vcm) v(vdda) v(xintegrator.sum)
 let t_settle = window_open - 0.1u
 let t_first = window_open + 1u
-let t_last = window_close - 1u
-let t_stop = window_close + 2.5u
-let ramp_span = t_last - t_first
 let open_span = t_first - t_settle
-let close_span = t_stop - t_last
-echo "deck ramp_span_s = $&ramp_span"
+let close_span = 3.5u
 echo "deck open_span_s = $&open_span"
 echo "deck close_span_s = $&close_span"
 
@@ -68,37 +64,53 @@ let last_v = 0
 let stop_v = 0
 let sum_v = 0
 let top_v = 0
-* The dark runs give the leak, the light runs the input error at 32 and 8 pF. The
-* drawn core's deck gives the capacitance and the window's edges.
+* The dark runs give the leak over a window of 128 us, and the light runs, at the full
+* scale of a window of 16 us, the input error at 32 and 8 pF. The drawn core's deck
+* gives the capacitance and the window's edges.
 foreach run 0 1 2 3 4
   if $run = 0
     set name = dark32
     alterparam banks = 4
     alterparam light = 0
+    alterparam window = 128u
+    let window = 128u
   end
   if $run = 1
     set name = dark8
     alterparam banks = 1
     alterparam light = 0
+    alterparam window = 128u
+    let window = 128u
   end
   if $run = 2
     set name = full32
     alterparam banks = 4
-    alterparam light = 125n
+    alterparam light = 1u
+    alterparam window = 16u
+    let window = 16u
   end
   if $run = 3
     set name = full8
     alterparam banks = 1
-    alterparam light = 31.25n
+    alterparam light = 250n
+    alterparam window = 16u
+    let window = 16u
   end
   if $run = 4
-    * eight times full scale at 8 pF, so vint stops at the op-amp's swing halfway
+    * eight times full scale at 8 pF, so vint stops at the op-amp's swing early on
     set name = top8
     alterparam banks = 1
-    alterparam light = 250n
+    alterparam light = 2u
+    alterparam window = 16u
+    let window = 16u
   end
+  let t_last = window_open + window - 1u
+  let t_stop = t_last + close_span
+  let t_end = t_stop + 0.5u
+  let ramp_span = t_last - t_first
+  echo "$name ramp_span_s = $&ramp_span"
   reset
-  tran 20n 146.5u
+  tran 20n $&t_end
   let deviation = v(vint) - v(vcm)
   let sum_deviation = v(vcm) - v(xintegrator.sum)
   let headroom = v(vdda) - v(vint)

@@ -3,8 +3,8 @@
 # Light of the integrator's and the core's runs, and the step of the stage deck
 # The decks print the spans between their readings themselves.
 namespace eval model_deck {
-    variable full32_a 125e-9
-    variable full8_a 31.25e-9
+    variable full32_a 1e-6
+    variable full8_a 250e-9
     variable core_full32_a 1e-6
     variable core_full8_a 250e-9
     variable diode_c 10e-12
@@ -40,16 +40,18 @@ proc model_value {figures run name} {
 }
 
 # Effective capacitance at 32 and 8 pF from a light ramp less the dark ramp of each
-# setting, returned as 32 pF, 8 pF, a bank and the part common to every setting
-proc model_capacitance {figures what dark32 full32 dark8 full8 light32 light8 span} {
+# setting, each over the span its run prints, returned as 32 pF, 8 pF, a bank and the
+# part common to every setting
+proc model_capacitance {figures what dark32 full32 dark8 full8 light32 light8} {
     foreach setting {32 8} dark [list $dark32 $dark8] full [list $full32 $full8] \
             light [list $light32 $light8] {
-        set dark_ramp [model_value $figures $dark ramp_v]
+        set dark_slope [model_slope $figures $dark]
+        set span [model_span $figures $full]
         set light_ramp [model_value $figures $full ramp_v]
-        if {$light_ramp - $dark_ramp <= 0} {
+        if {$light_ramp - $dark_slope * $span <= 0} {
             error "the light run of $what at $setting pF does not ramp up"
         }
-        set cf($setting) [expr {$light * $span / ($light_ramp - $dark_ramp)}]
+        set cf($setting) [expr {$light * $span / ($light_ramp - $dark_slope * $span)}]
     }
     set bank [expr {($cf(32) - $cf(8)) / 3.0}]
     set stray [expr {$cf(8) - $bank}]
@@ -63,13 +65,27 @@ proc model_capacitance {figures what dark32 full32 dark8 full8 light32 light8 sp
     return [list $cf(32) $cf(8) $bank $stray]
 }
 
+# The span over which one run's ramp is read, which must be positive
+proc model_span {figures run} {
+    set span [model_value $figures $run ramp_span_s]
+    if {$span <= 0} {
+        error "the ramp span of $run is not positive"
+    }
+    return $span
+}
+
+# The slope of one run's ramp, in V/s
+proc model_slope {figures run} {
+    expr {[model_value $figures $run ramp_v] / [model_span $figures $run]}
+}
+
 # Turn the integrator, core, stage and hold runs into the model's parameters
 proc model_parameters {integrator core stage hold} {
     namespace upvar model_deck full32_a full32_a full8_a full8_a stage_step_v stage_step_v \
         core_full32_a core_full32_a core_full8_a core_full8_a diode_c diode_c
     foreach {figures what} [list $integrator "the integrator deck" $core "the core deck"] \
             run {deck core} {
-        foreach name {ramp_span_s open_span_s close_span_s} {
+        foreach name {open_span_s close_span_s} {
             set span($run,$name) [model_value $figures $run $name]
             if {$span($run,$name) <= 0} {
                 error "the span $name of $what is not positive"
@@ -77,15 +93,14 @@ proc model_parameters {integrator core stage hold} {
         }
     }
 
-    # Ramps of the integrator alone over 128 us at 32 and 8 pF
-    # Each dark run gives the leakage ramp of its setting, which its light run carries
-    # too. The leak is a summing-node part plus a part for each bank selected, and the
-    # input error a time constant times the slope I / Cf.
-    set ramp_s $span(deck,ramp_span_s)
+    # Ramps of the integrator alone at 32 and 8 pF
+    # Each dark run gives the leakage ramp of its setting over 128 us, which its light
+    # run carries too. The leak is a summing-node part plus a part for each bank
+    # selected, and the input error a time constant times the slope I / Cf.
     lassign [model_capacitance $integrator "the integrator" dark32 full32 dark8 full8 \
-        $full32_a $full8_a $ramp_s] cf(32) cf(8)
+        $full32_a $full8_a] cf(32) cf(8)
     foreach setting {32 8} light [list $full32_a $full8_a] {
-        set leak($setting) [expr {[model_value $integrator dark$setting ramp_v] / $ramp_s * $cf($setting)}]
+        set leak($setting) [expr {[model_slope $integrator dark$setting] * $cf($setting)}]
         set tau($setting) [expr {([model_value $integrator full$setting sum_error_v] \
             - [model_value $integrator dark$setting sum_error_v]) * $cf($setting) / $light}]
     }
@@ -95,7 +110,7 @@ proc model_parameters {integrator core stage hold} {
     # Capacitance of the drawn core, from its active integrator over a 16 us window
     # The core's wiring adds to Cf, so the model takes Cf from here.
     lassign [model_capacitance $core "the core" dark32_active full32_active dark8_active full8_active \
-        $core_full32_a $core_full8_a $span(core,ramp_span_s)] - - bank stray
+        $core_full32_a $core_full8_a] - - bank stray
 
     # Steps of the core's integrators at rest, and at the window's edges at every setting
     # Each dark run's step, less its leakage ramp over the step's span, moves the
@@ -111,7 +126,7 @@ proc model_parameters {integrator core stage hold} {
         set close 0.0
         foreach half {active replica} {
             set run dark${setting}_$half
-            set slope [expr {[model_value $core $run ramp_v] / $span(core,ramp_span_s)}]
+            set slope [model_slope $core $run]
             set open [expr {$open + ([model_value $core $run open_step_v] \
                 - $slope * $span(core,open_span_s)) * $capacitance / 2.0}]
             set close [expr {$close + ([model_value $core $run close_step_v] \

@@ -15,7 +15,8 @@ rtint2_low tint2 0 10
 
 .control
 save v(out_p) v(out_n) v(valid) v(en1_lv) v(en2_lv) v(en3_lv)
-tran 50n 52u
+* valid rises at 41.5 us
+tran 50n 43u
 let vdiff = v(out_p) - v(out_n)
 
 * read Vdiff at the first valid edge

@@ -13,8 +13,9 @@ module sequencer_tb;
     localparam real BANK_F        = 8e-12;
     localparam real SCALE_V       = 0.5;
 
-    // One cycle of the longest window moves Vdiff by 0.8%. The model's input error
-    // takes up to 0.13% off at T = 16 us, so 0.3% passes it and catches the cycle.
+    // One cycle of the longest window moves Vdiff by 0.8%, so 0.3% catches it. The bench
+    // judges the frame, not the analog path, so the model runs with no input error,
+    // which at its default of 48 ns would take 0.375% off at 8 pF and 16 us.
     localparam real VDIFF_TOLERANCE = 0.003;
 
     typedef enum {PRE_FRAME, RESET_PHASE, WINDOW_PHASE, STOP_PHASE, GAP_PHASE} phase_t;
@@ -39,7 +40,7 @@ module sequencer_tb;
         .reset(reset), .integrate(integrate), .track(track), .en(en), .valid(valid)
     );
 
-    channel analog_part (
+    channel #(.INPUT_TAU(0.0)) analog_part (
         .vdda(vdda), .vssa(0.0), .dvdd(dvdd), .vcm(vcm), .ibias(ibias),
         .pd_lit(pd_lit), .pd_dark(pd_dark),
         .reset_in(reset), .integrate_in(integrate), .track_in(track),

@@ -17,37 +17,40 @@ proc number {value} {
     format %.12g $value
 }
 
-# Integrator alone: 8 pF banks with 0.2 pF stray, a leak of 1 pA on the node and
-# 0.5 pA a bank, input errors of 50 ns at 32 pF and 54 ns at 8 pF
+# Integrator alone, dark over 128 us and lit over 16 us: 8 pF banks with 0.2 pF stray,
+# a leak of 1 pA on the node and 0.5 pA a bank, input errors of 50 ns at 32 pF and 54 ns
+# at 8 pF
 proc integrator_log {} {
     global header
-    set span 126e-6
+    set dark_span 126e-6
+    set span 14e-6
     set bank 8e-12
     set stray 0.2e-12
     set lines [list $header "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000" \
-        "deck ramp_span_s = 0.000126" "deck open_span_s = 1.1e-06" "deck close_span_s = 3.5e-06"]
+        "deck open_span_s = 1.1e-06" "deck close_span_s = 3.5e-06"]
     array set dark_sum {32 1e-5 8 1.2e-5}
     array set tau {32 50e-9 8 54e-9}
-    array set light {32 125e-9 8 31.25e-9}
+    array set light {32 1e-6 8 250e-9}
     foreach setting {32 8} banks {4 1} {
         set cf [expr {$banks * $bank + $stray}]
         set leak [expr {1e-12 + $banks * 0.5e-12}]
-        lappend lines "top_v               =  1.799996e+00" \
+        lappend lines "dark$setting ramp_span_s = $dark_span" "top_v               =  1.799996e+00" \
             "dark$setting settle_offset_v = -3.6e-06" "dark$setting open_step_v = 0.0002" \
-            "dark$setting ramp_v = [number [expr {$leak / $cf * $span}]]" \
+            "dark$setting ramp_v = [number [expr {$leak / $cf * $dark_span}]]" \
             "dark$setting close_step_v = 0.0005" "dark$setting sum_error_v = $dark_sum($setting)" \
             "dark$setting headroom_v = 1.8"
     }
     foreach setting {32 8} banks {4 1} {
         set cf [expr {$banks * $bank + $stray}]
         set leak [expr {1e-12 + $banks * 0.5e-12}]
-        lappend lines "full$setting settle_offset_v = -0.0002" "full$setting open_step_v = 0.004" \
+        lappend lines "full$setting ramp_span_s = $span" \
+            "full$setting settle_offset_v = -0.0002" "full$setting open_step_v = 0.004" \
             "full$setting ramp_v = [number [expr {($light($setting) + $leak) * $span / $cf}]]" \
             "full$setting close_step_v = 0.0047" \
             "full$setting sum_error_v = [number [expr {$dark_sum($setting) + $tau($setting) * $light($setting) / $cf}]]" \
             "full$setting headroom_v = 1.3"
     }
-    lappend lines "top8 settle_offset_v = -0.0002" "top8 open_step_v = 0.016" "top8 ramp_v = 1.7" \
+    lappend lines "top8 ramp_span_s = $span" "top8 settle_offset_v = -0.0002" "top8 open_step_v = 0.016" "top8 ramp_v = 1.7" \
         "top8 close_step_v = 6.9e-05" "top8 sum_error_v = 0.0078" "top8 headroom_v = 0.05"
     return [join $lines "\n"]
 }
@@ -63,7 +66,7 @@ proc core_log {} {
     set bank 8.05e-12
     set stray 0.05e-12
     set leak 2e-12
-    set lines [list $header "core ramp_span_s = 1.4e-05" "core open_span_s = 1.1e-06" \
+    set lines [list $header "core open_span_s = 1.1e-06" \
         "core close_span_s = 3.5e-06" "core open_after_s = 1e-06" "core close_before_s = 1e-06"]
     array set open {8 {15.2e-15 14.8e-15} 16 {7.1e-15 6.9e-15} 24 {3.0e-15 3.0e-15} 32 {-0.4e-15 -0.6e-15}}
     array set close {8 {26e-15 27e-15} 16 {27e-15 28e-15} 24 {28e-15 28e-15} 32 {28.5e-15 28.5e-15}}
@@ -72,7 +75,7 @@ proc core_log {} {
         set slope [expr {$leak / $cf}]
         foreach half {active replica} index {0 1} settle {-3.5e-06 -3.7e-06} {
             set run dark${setting}_$half
-            lappend lines "$run settle_offset_v = $settle" \
+            lappend lines "$run ramp_span_s = 1.4e-05" "$run settle_offset_v = $settle" \
                 "$run open_step_v = [number [expr {[lindex $open($setting) $index] / $cf + $slope * $open_span}]]" \
                 "$run ramp_v = [number [expr {$slope * $span}]]" \
                 "$run close_step_v = [number [expr {[lindex $close($setting) $index] / $cf + $slope * $close_span}]]"
@@ -91,7 +94,8 @@ proc core_log {} {
         set open_step [expr {($open_light * $current + $current * 1e-6 - 10e-12 * 52e-9 * $current / $cf) / $cf \
             - ($settle - $dark_settle($setting)) + $dark_open($setting)}]
         set close_step [expr {($close_light * $current + $current * 1e-6) / $cf + $dark_close($setting)}]
-        lappend lines "full${setting}_active settle_offset_v = [number $settle]" \
+        lappend lines "full${setting}_active ramp_span_s = 1.4e-05" "full${setting}_replica ramp_span_s = 1.4e-05" \
+            "full${setting}_active settle_offset_v = [number $settle]" \
             "full${setting}_active open_step_v = [number $open_step]" \
             "full${setting}_active ramp_v = [number [expr {($current + $leak) * $span / $cf}]]" \
             "full${setting}_active close_step_v = [number $close_step]" \
@@ -175,7 +179,7 @@ write_case model_core_negative_stray [dict replace $blocks core.log \
     [change [dict get $blocks core.log] "full8_active ramp_v" \
         "full8_active ramp_v = [number [expr {(250e-9 + 2e-12) * 14e-6 / 7.9e-12}]]"]]
 write_case model_negative_stray [dict replace $blocks integrator.log \
-    [change $text "full8 ramp_v" "full8 ramp_v = [number [expr {(31.25e-9 + 1.5e-12) * 126e-6 / 7.9e-12}]]"]]
+    [change $text "full8 ramp_v" "full8 ramp_v = [number [expr {(250e-9 + 1.5e-12) * 14e-6 / 7.9e-12}]]"]]
 
 # an overdriven run that ramps as far as eight full-scale ramps
 write_case model_no_swing [dict replace $blocks integrator.log [change $text "top8 ramp_v" "top8 ramp_v = 3.9"]]
