@@ -83,14 +83,14 @@ proc write_deck {deck path changes} {
 
 # Each deck of the bench, with its folder, its changed lines and the lane it runs in
 # The decks share no result, so they run in three lanes at once, each lane one deck
-# after another on one thread. The longest, the transistor frame at 32 pF, has a lane
-# with the two short block decks, and at ss each lane takes about three minutes.
+# after another on one thread: both transistor frames with the two short block decks,
+# the core deck's ten runs, and the integrator deck with both noise runs.
 set decks {
     model_frame       benches/model_frame.sp       {}  a
+    model_frame_small benches/model_frame_small.sp {}  a
     model_hold        benches/model_hold.sp        {}  a
     model_s2d         benches/model_s2d.sp         {}  a
     model_core        benches/model_core.sp        {}  b
-    model_frame_small benches/model_frame_small.sp {}  b
     model_integrator  benches/model_integrator.sp  {}  c
     noise32           benches/noise.sp             {}  c
     noise8            benches/noise.sp             {{.param noise_banks = 1} {.param noise_banks = 0}}  c

@@ -74,8 +74,10 @@ cw_en2b en2b 0 300f
 cw_en3 en3 0 300f
 cw_en3b en3b 0 300f
 
-* the photodiodes, light on the lit one only
-ilit pd_lit 0 {light}
+* the photodiodes, light on the lit one only, with 10 ns edges at light_on and light_off
+.param light_on = 0
+.param light_off = 1
+ilit pd_lit 0 pwl(0 0 {light_on} 0 {light_on + 10n} {light} {light_off} {light} {light_off + 10n} 0)
 cpdlit pd_lit 0 10p
 cpddark pd_dark 0 10p
 
@@ -98,17 +100,19 @@ let open_span = t_first - t_settle
 let close_span = t_stop - t_last
 echo "core open_span_s = $&open_span"
 echo "core close_span_s = $&close_span"
-let open_after = t_first - window_open
-let close_before = window_close - t_last
-echo "core open_after_s = $&open_after"
-echo "core close_before_s = $&close_before"
 
 * read both integrators of one run at the settle, window and stop times
 * Every reading is a deviation from vcm, so the seven digits that meas keeps resolve it.
-* The dark runs give each setting's edge charges, the light runs, at the full scale of
-* a 16 us window, the capacitance of 32 and 8 pF and what light on at the edges leaves.
+* The dark runs give each setting's edge charges, and the light runs, at the full scale
+* of a 16 us window, the capacitance of 32 and 8 pF and what light on throughout leaves
+* at both edges. The open runs, with the light on through reset and off 8 us after the
+* open, give the open's share of that. Each run prints the time its light is on inside
+* the window, from edge midpoints.
 setplot const
-foreach run 0 1 2 3 4 5
+foreach run 0 1 2 3 4 5 6 7
+  alterparam light_on = 0
+  alterparam light_off = 1
+  let lit = window_close - window_open
   if $run = 0
     set name = dark32
     set active = dark32_active
@@ -151,6 +155,24 @@ foreach run 0 1 2 3 4 5
     alterparam banks = 1
     alterparam light = 250n
   end
+  if $run = 6
+    set name = open32
+    set active = open32_active
+    set replica = open32_replica
+    alterparam banks = 4
+    alterparam light = 1u
+    alterparam light_off = 13.5u
+    let lit = 13.5u + 5n - window_open
+  end
+  if $run = 7
+    set name = open8
+    set active = open8_active
+    set replica = open8_replica
+    alterparam banks = 1
+    alterparam light = 250n
+    alterparam light_off = 13.5u
+    let lit = 13.5u + 5n - window_open
+  end
   reset
   tran 20n 25u
   foreach side 0 1
@@ -178,6 +200,7 @@ foreach run 0 1 2 3 4 5
     let ramp = last_v - first_v
     let close_step = stop_v - last_v
     echo "$label ramp_span_s = $&const.ramp_span"
+    echo "$label lit_s = $&const.lit"
     echo "$label settle_offset_v = $&settle_v"
     echo "$label open_step_v = $&open_step"
     echo "$label ramp_v = $&ramp"

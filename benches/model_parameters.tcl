@@ -74,6 +74,12 @@ proc model_span {figures run} {
     return $span
 }
 
+# The level of one run after the close against vcm, the sum of its readings
+proc model_level {figures run} {
+    expr {[model_value $figures $run settle_offset_v] + [model_value $figures $run open_step_v] \
+        + [model_value $figures $run ramp_v] + [model_value $figures $run close_step_v]}
+}
+
 # The slope of one run's ramp, in V/s
 proc model_slope {figures run} {
     expr {[model_value $figures $run ramp_v] / [model_span $figures $run]}
@@ -136,26 +142,26 @@ proc model_parameters {integrator core stage hold} {
         dict set edges CLOSE_Q$setting $close
     }
 
-    # Light on at the window's edges, from the core's light runs against its dark runs
-    # At the open, the light run's rise from before the edge to the first reading, less
-    # the dark run's and less the light that the window integrates up to that reading,
-    # is the charge that light on at the edge leaves on Cf. The model counts the diode's
-    # own input error by itself, so that part is taken out. At the close the rise over
-    # the closing step, less the light integrated up to the edge, is its charge. Each
-    # is taken per ampere at 32 and 8 pF and split into a part common to both and a
-    # part that goes as 1 / Cf.
+    # Light on at the window's edges, from the core's light and open runs against its
+    # dark runs
+    # Each run's level after the close, less the dark run's, is the charge on Cf. Less
+    # the light that the window integrates, and less the diode's own input error where
+    # the model counts it, which for light on at the close stays on the diode, it is
+    # what light on across the edges leaves. The open runs, with the light on through
+    # reset and off 8 us into the window, give the open's share, and the light runs, with
+    # the light on throughout, both shares, so the close's is the rest. Each is taken per
+    # ampere at 32 and 8 pF and split into a part common to both and a part over Cf.
     set input_tau [expr {($tau(32) + $tau(8)) / 2.0}]
     foreach setting {32 8} banks {4 1} light [list $core_full32_a $core_full8_a] {
         set setting_cf($setting) [expr {$banks * $bank + $stray}]
-        set full full${setting}_active
-        set dark dark${setting}_active
-        set rise [expr {[model_value $core $full settle_offset_v] - [model_value $core $dark settle_offset_v] \
-            + [model_value $core $full open_step_v] - [model_value $core $dark open_step_v]}]
-        set open_light($setting) [expr {($rise * $setting_cf($setting) - $light * [model_value $core core open_after_s] \
-            + $diode_c * $input_tau * $light / $setting_cf($setting)) / $light}]
-        set rise [expr {[model_value $core $full close_step_v] - [model_value $core $dark close_step_v]}]
-        set close_light($setting) [expr {($rise * $setting_cf($setting) \
-            - $light * [model_value $core core close_before_s]) / $light}]
+        set dark [model_level $core dark${setting}_active]
+        foreach run [list open${setting}_active full${setting}_active] {
+            set charge($run) [expr {(([model_level $core $run] - $dark) * $setting_cf($setting) \
+                - $light * [model_value $core $run lit_s]) / $light}]
+        }
+        set open_light($setting) $charge(open${setting}_active)
+        set close_light($setting) [expr {$charge(full${setting}_active) - $open_light($setting) \
+            + $diode_c * $input_tau / $setting_cf($setting)}]
     }
     set inverse [expr {1.0 / $setting_cf(8) - 1.0 / $setting_cf(32)}]
     foreach edge {open close} {

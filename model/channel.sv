@@ -18,9 +18,9 @@ module channel #(
     parameter real CLOSE_Q16   = 0.0,
     parameter real CLOSE_Q24   = 0.0,
     parameter real CLOSE_Q32   = 0.0,
-    // charge onto Cf per ampere of light on as the window opens and as it closes,
-    // beyond the diode's own input error, a part common to every setting (s) and a
-    // part that goes as 1 / Cf (F s)
+    // charge onto Cf per ampere of light on through the end of reset as the window
+    // opens, and of light on just after it closes, beyond the diode's own input error:
+    // a part common to every setting (s) and a part that goes as 1 / Cf (F s)
     parameter real OPEN_LIGHT_S   = 0.0,
     parameter real OPEN_LIGHT_FS  = 0.0,
     parameter real CLOSE_LIGHT_S  = 0.0,
@@ -83,6 +83,7 @@ module channel #(
     real track_p, track_n;
     real held_p, held_n;
     real banks;
+    real lit_before, dark_before;
     real noise_int;
     integer seed;
     logic powered;
@@ -101,6 +102,8 @@ module channel #(
         held_n = 0.0;
         integrating = 1'b0;
         tracking = 1'b0;
+        lit_before = 0.0;
+        dark_before = 0.0;
         seed = NOISE_SEED;
         out_p = 0.0;
         out_n = 0.0;
@@ -152,14 +155,16 @@ module channel #(
         end
 
         // Open and close the window
-        // Each edge leaves its charge on Cf, and light on at the edge its share. The
-        // reading noise of each integrator is frozen as the window opens.
+        // Each edge leaves its charge on Cf. Light that was on through the end of reset
+        // leaves its share as the window opens, and light on just after the close its
+        // share as it closes: light that switches on at the open or off at the close
+        // leaves none. The reading noise of each integrator is frozen as the window opens.
         if (powered && integrate_in && !integrating) begin
             noise_int = NOISE_INT32_V + (NOISE_INT8_V - NOISE_INT32_V) * (4.0 / banks - 1.0) / 3.0;
             q_lit = q_lit + at_setting(OPEN_Q8, OPEN_Q16, OPEN_Q24, OPEN_Q32)
-                + (OPEN_LIGHT_S + OPEN_LIGHT_FS / cf) * pd_lit + noise_int * cf * normal();
+                + (OPEN_LIGHT_S + OPEN_LIGHT_FS / cf) * lit_before + noise_int * cf * normal();
             q_dark = q_dark + at_setting(OPEN_Q8, OPEN_Q16, OPEN_Q24, OPEN_Q32)
-                + (OPEN_LIGHT_S + OPEN_LIGHT_FS / cf) * pd_dark + noise_int * cf * normal();
+                + (OPEN_LIGHT_S + OPEN_LIGHT_FS / cf) * dark_before + noise_int * cf * normal();
             error_lit = 0.0;
             error_dark = 0.0;
         end
@@ -205,6 +210,8 @@ module channel #(
         end
         out_p = powered ? held_p : 0.0;
         out_n = powered ? held_n : 0.0;
+        lit_before = pd_lit;
+        dark_before = pd_dark;
     endtask
 
 endmodule

@@ -72,11 +72,11 @@ test known-edges {the window's edge charges of every setting, the mean of the co
     set values
 } -result {1.5e-14 2.65e-14 7e-15 2.75e-14 3e-15 2.8e-14 -5e-16 2.85e-14}
 
-test known-light-edges {light on at the edges leaves -40 ns plus 2e-20 F s over Cf at the open and 60 ns plus 1.5e-19 F s over Cf at the close} -body {
+test known-light-edges {light on across the edges leaves 30 ns plus 2e-20 F s over Cf at the open and 1.5 ns plus 1.5e-19 F s over Cf at the close} -body {
     lassign [derive model_known] code result
     list [value $result OPEN_LIGHT_S] [value $result OPEN_LIGHT_FS] \
         [value $result CLOSE_LIGHT_S] [value $result CLOSE_LIGHT_FS]
-} -result {-4e-08 2e-20 6e-08 1.5e-19}
+} -result {3e-08 2e-20 1.5e-09 1.5e-19}
 
 test known-rest {the reset offset, the mean of -3.5 and -3.7 uV, and the swing below vdda} -body {
     lassign [derive model_known] code result

@@ -56,7 +56,7 @@ proc integrator_log {} {
 }
 
 # Drawn core: 8.05 pF banks with 0.05 pF stray, each half's edge charges, and light at
-# the edges of -40 ns plus 2e-20 F s over Cf at the open and 60 ns plus 1.5e-19 F s
+# the edges of 30 ns plus 2e-20 F s over Cf at the open and 1.5 ns plus 1.5e-19 F s
 # over Cf at the close, with the 52 ns input error of the integrator and a 10 pF diode
 proc core_log {} {
     global header
@@ -66,8 +66,7 @@ proc core_log {} {
     set bank 8.05e-12
     set stray 0.05e-12
     set leak 2e-12
-    set lines [list $header "core open_span_s = 1.1e-06" \
-        "core close_span_s = 3.5e-06" "core open_after_s = 1e-06" "core close_before_s = 1e-06"]
+    set lines [list $header "core open_span_s = 1.1e-06" "core close_span_s = 3.5e-06"]
     array set open {8 {15.2e-15 14.8e-15} 16 {7.1e-15 6.9e-15} 24 {3.0e-15 3.0e-15} 32 {-0.4e-15 -0.6e-15}}
     array set close {8 {26e-15 27e-15} 16 {27e-15 28e-15} 24 {28e-15 28e-15} 32 {28.5e-15 28.5e-15}}
     foreach setting {32 24 16 8} banks {4 3 2 1} {
@@ -75,11 +74,12 @@ proc core_log {} {
         set slope [expr {$leak / $cf}]
         foreach half {active replica} index {0 1} settle {-3.5e-06 -3.7e-06} {
             set run dark${setting}_$half
-            lappend lines "$run ramp_span_s = 1.4e-05" "$run settle_offset_v = $settle" \
+            lappend lines "$run ramp_span_s = 1.4e-05" "$run lit_s = 1.6e-05" "$run settle_offset_v = $settle" \
                 "$run open_step_v = [number [expr {[lindex $open($setting) $index] / $cf + $slope * $open_span}]]" \
                 "$run ramp_v = [number [expr {$slope * $span}]]" \
                 "$run close_step_v = [number [expr {[lindex $close($setting) $index] / $cf + $slope * $close_span}]]"
         }
+        set slope_of($setting) $slope
         set dark_settle($setting) -3.5e-06
         set dark_open($setting) [expr {[lindex $open($setting) 0] / $cf + $slope * $open_span}]
         set dark_close($setting) [expr {[lindex $close($setting) 0] / $cf + $slope * $close_span}]
@@ -88,19 +88,34 @@ proc core_log {} {
     foreach setting {32 8} banks {4 1} {
         set cf [expr {$banks * $bank + $stray}]
         set current $light($setting)
-        set settle [expr {-1.6e-3 * $current / 1e-6}]
-        set open_light [expr {-4e-8 + 2e-20 / $cf}]
-        set close_light [expr {6e-8 + 1.5e-19 / $cf}]
-        set open_step [expr {($open_light * $current + $current * 1e-6 - 10e-12 * 52e-9 * $current / $cf) / $cf \
-            - ($settle - $dark_settle($setting)) + $dark_open($setting)}]
-        set close_step [expr {($close_light * $current + $current * 1e-6) / $cf + $dark_close($setting)}]
-        lappend lines "full${setting}_active ramp_span_s = 1.4e-05" "full${setting}_replica ramp_span_s = 1.4e-05" \
-            "full${setting}_active settle_offset_v = [number $settle]" \
-            "full${setting}_active open_step_v = [number $open_step]" \
-            "full${setting}_active ramp_v = [number [expr {($current + $leak) * $span / $cf}]]" \
-            "full${setting}_active close_step_v = [number $close_step]" \
-            "full${setting}_replica settle_offset_v = -3.6e-06" "full${setting}_replica open_step_v = 0.00014" \
-            "full${setting}_replica ramp_v = -0.00013" "full${setting}_replica close_step_v = 0.0008"
+        # level after the close of the dark run, and of each edge run from its charge
+        set dark_level [expr {$dark_settle($setting) + $dark_open($setting) + $slope_of($setting) * $span \
+            + $dark_close($setting)}]
+        set lit 8.005e-6
+        set open_charge [expr {(3e-8 + 2e-20 / $cf) * $current + $current * $lit}]
+        set full_charge [expr {(3e-8 + 2e-20 / $cf + 1.5e-9 + 1.5e-19 / $cf) * $current \
+            + $current * 1.6e-5 - 10e-12 * 52e-9 * $current / $cf}]
+        foreach edge {open full} settle [list [expr {-1.6e-3 * $current / 1e-6}] [expr {-1.6e-3 * $current / 1e-6}]] \
+                charge [list $open_charge $full_charge] lit_in [list $lit 1.6e-5] {
+            set level [expr {$dark_level + $charge / $cf}]
+            set run $edge${setting}_active
+            if {$edge eq "full"} {
+                # the light run's ramp gives Cf, so its closing step carries the rest
+                set ramp [expr {($current + $leak) * $span / $cf}]
+                lappend lines "$run ramp_span_s = 1.4e-05" "$run lit_s = $lit_in" \
+                    "$run settle_offset_v = [number $settle]" "$run open_step_v = 0.031" \
+                    "$run ramp_v = [number $ramp]" \
+                    "$run close_step_v = [number [expr {$level - $settle - 0.031 - $ramp}]]"
+            } else {
+                lappend lines "$run ramp_span_s = 1.4e-05" "$run lit_s = $lit_in" \
+                    "$run settle_offset_v = [number $settle]" "$run open_step_v = 0.02" \
+                    "$run ramp_v = 0.2" "$run close_step_v = [number [expr {$level - $settle - 0.02 - 0.2}]]"
+            }
+            set run $edge${setting}_replica
+            lappend lines "$run ramp_span_s = 1.4e-05" "$run lit_s = $lit_in" \
+                "$run settle_offset_v = -3.7e-06" "$run open_step_v = 0.00014" \
+                "$run ramp_v = -0.0001" "$run close_step_v = 0.0008"
+        }
     }
     return [join $lines "\n"]
 }
