@@ -228,11 +228,17 @@ Electrical characteristics
      - 0.455 mA with the sequencer
      - tt only
      - extracted, sequencer from the flow
-   * - Model against the transistors, full-scale Vdiff
+   * - Model against the transistors, full-scale Vdiff at 32 pF and 128 us
      - at most 1%
-     - 0.17%
-     - 0.19%
-     - ff
+     - 0.033%
+     - 0.069%
+     - ss
+     - model against extracted
+   * - Model against the transistors at 8 pF and 16 us with 5 nA dark, Vdiff and each held output (project's row)
+     - at most 1%
+     - 0.075%
+     - 0.087%
+     - ss
      - model against extracted
    * - Pulsed light, 12.8 us pulse against the same pulse mid-window
      - at most 0.2% (project's row)
@@ -301,7 +307,7 @@ Electrical characteristics
      - slow (setup), fast (hold)
      - OpenROAD flow
 
-Every row was judged by ``signoff run signoff/mitlux.toml`` (the channel) in the sign-off run of commit 81f31c7, or by ``signoff run signoff/core.toml`` (the core alone) in the sign-off run of commit 0bf14c1. The locked corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop and hot dark rows at 125 C. "Extracted" means transistors with the drawn core taken from Magic's extraction of its layout (capacitance only, parallel fingers merged) and the other blocks as schematics, the whole channel except in the settling, droop and leak-difference rows, which run the core alone or with the hold. The core's own row runs on Magic's netlist before the merge ("unmerged"). "Schematic with wire loads" means the op-amps in place with the extracted wire loads of the core, because the loop is opened inside it. The summing-node leak comes from the integrator alone as a schematic. The noise figure is an estimate from .noise of the integrating and tracking circuit from 1 Hz plus every charge that a frame freezes on the summing nodes, because ngspice has no periodic noise analysis (see Noise).
+Every row was judged by ``signoff run signoff/mitlux.toml`` (the channel) in the sign-off run of commit 81f31c7, the two model rows in that of commit de80c48, or by ``signoff run signoff/core.toml`` (the core alone) in the sign-off run of commit 0bf14c1. The locked corners are tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop and hot dark rows at 125 C. "Extracted" means transistors with the drawn core taken from Magic's extraction of its layout (capacitance only, parallel fingers merged) and the other blocks as schematics, the whole channel except in the settling, droop and leak-difference rows, which run the core alone or with the hold. The core's own row runs on Magic's netlist before the merge ("unmerged"). "Schematic with wire loads" means the op-amps in place with the extracted wire loads of the core, because the loop is opened inside it. The summing-node leak comes from the integrator alone as a schematic. The noise figure is an estimate from .noise of the integrating and tracking circuit from 1 Hz plus every charge that a frame freezes on the summing nodes, because ngspice has no periodic noise analysis (see Noise).
 
 The supply current row holds at typical only. The channel bench reads 0.453 mA at tt, 0.452 mA at ss and 0.455 mA at ff, which counts the level shifters' inputs on dvdd but not the sequencer, whose cells the channel bench runs in co-simulation. The flow's power report gives the sequencer 1.42 uA from dvdd at its slow corner (1.08 V, 125 C) and 1.69 uA at its fast corner (1.32 V, -40 C) at 1 MHz, with the report's default switching activity. With the larger of the two the channel draws 0.455 mA at tt.
 
@@ -360,7 +366,7 @@ Full scale is the current that puts 0.5 V on the integrator and 1.0 V into Vdiff
      - 93.8
      - 125
 
-The model reads full scale at every one of the 32 settings within 0.9970 to 0.9979 V at tt, 0.9065 to 0.9072 V at ss and 1.1068 to 1.1080 V at ff (model records, ``make records`` on commit 0bf14c1). The cmim spread moves full scale by about plus or minus 10% over the corners, so the full-scale row at every corner runs from 0.906 V (ss) to 1.106 V (ff) against 0.87 to 1.15 V. The channel is untrimmed.
+The model reads full scale at every one of the 32 settings within 0.9921 to 0.9967 V at tt, 0.9026 to 0.9063 V at ss and 1.1005 to 1.1066 V at ff (model records, ``make records`` on commit de80c48). The lowest is 8 pF and 16 us, where the summing node's input error, INPUT_TAU I / Cf, moves the diode's junction charge most; the transistors read that setting 0.9925 V at tt (row model_agreement_small). The cmim spread moves full scale by about plus or minus 10% over the corners, so the full-scale row at every corner runs from 0.906 V (ss) to 1.106 V (ff) against 0.87 to 1.15 V. The channel is untrimmed.
 
 Zero-light offset
 -----------------
@@ -390,7 +396,7 @@ Transfer and linearity
 
 .. image:: transfer.png
 
-The upper plot is the held Vdiff at 2 to 100% of full scale on transistors, with the extracted core, at the three corners (linearity bench in the sign-off run of commit 81f31c7). The lower plot is the INL against the endpoint line through 2 and 100%, on transistors at the eight levels and from the model at 50 levels (``make records``). The row limit is 0.2% of full scale.
+The upper plot is the held Vdiff at 2 to 100% of full scale on transistors, with the extracted core, at the three corners (linearity bench in the sign-off run of commit de80c48, whose figures are those of commit 81f31c7). The lower plot is the INL against the endpoint line through 2 and 100%, on transistors at the eight levels and from the model at 50 levels (``make records``). The row limit is 0.2% of full scale.
 
 Dark current
 ------------
@@ -406,7 +412,7 @@ Pulsed light
 
 .. image:: pwm_phase.png
 
-The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on clock edges and the integrators stand still through the stop phase while the hold settles. Light that is on at a window edge reads slightly off, because the op-amp needs an input error of about I/gm to carry the diode's current. When the window closes, that error times (1 + CL/Cf) stays on the parked diode, so the reading falls. When it opens, the same error, carried through reset on the op-amp's output, is left on the parking capacitor and the summing node's own capacitance, so the reading rises. A 12.8 us pulse of 1.25 uA that ends at the window's close reads 0.120% low against the same pulse mid-window, and one split across both edges 0.153% high, at worst 0.153% (ff), against the project's limit of 0.2% (bench ``pwm_phase`` in the sign-off run of commit 81f31c7, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor readings of the other three pulses beside it. The model counts the error at the close but not the one at the open (see Known limitations), so it does not show the rise of the split pulse. For steady light both errors act as a small gain error, which the full-scale and linearity rows include.
+The window averages PWM-driven LEDs, so there is no separate filter. A pulse counts the same wherever it falls in the window, because the window opens and closes on clock edges and the integrators stand still through the stop phase while the hold settles. Light that is on at a window edge reads slightly off, because the op-amp needs an input error of about I/gm to carry the diode's current. When the window closes, that error times (1 + CL/Cf) stays on the parked diode, so the reading falls. When it opens, the same error, carried through reset on the op-amp's output, is left on the parking capacitor and the summing node's own capacitance, so the reading rises. A 12.8 us pulse of 1.25 uA that ends at the window's close reads 0.120% low against the same pulse mid-window, and one split across both edges 0.153% high, at worst 0.153% (ff), against the project's limit of 0.2% (bench ``pwm_phase`` in the sign-off run of commit 81f31c7, extracted). The curve is the model's reading with the pulse start swept over a whole period of 128 us (``make records``), with the transistor readings of the other three pulses beside it (sign-off run of commit de80c48). The model counts the charge of light on at each edge per ampere, from the light runs of its core deck, so its curve shows the rise of the pulse split across both edges: at worst 0.126% at tt, 0.125% at ss and 0.141% at ff over the whole period (``make records`` on commit de80c48), against the transistors' 0.137%, 0.131% and 0.153% for the split pulse (bench ``pwm_phase`` in the sign-off run of commit de80c48). Light that was on through the end of reset takes the open's share and light on just after the close the close's, so in the model a pulse that starts exactly on the open reads 0.000% and one that ends exactly on the close -0.127% against the mid-window pulse, where the transistors read -0.026% and -0.094% at tt. For steady light both errors act as a small gain error, which the full-scale and linearity rows include.
 
 Noise
 -----
@@ -423,12 +429,24 @@ The kit rates the hv gates at 3.3 V. At vdda = 3.6 V the level-shifter drivers, 
 Over-range
 ----------
 
-A reading beyond full scale saturates the active integrator near 0.5 V below vdda. The next reset recovers it within its 5 cycles: after a frame at four times full scale, the two full-scale frames that follow differ by at most 0.0017 mV (ss, bench ``overrange`` in the sign-off run of commit 81f31c7, extracted). The N hold buffer is designed for outn down to 0.9 V, which is vint 0.6 V above vdvcm, or 1.2 times full scale. Readings beyond that are not specified.
+A reading beyond full scale saturates the active integrator close to vdda: at eight times full scale on 8 pF, 15 us into the window, vint stands 17 mV below vdda at tt, 3 mV at ss and 51 mV at ff (the model bench's swing run, integrator alone, schematic, sign-off run of commit de80c48). The next reset recovers it within its 5 cycles: after a frame at four times full scale, the two full-scale frames that follow differ by at most 0.0017 mV (ss, bench ``overrange`` in the sign-off run of commit 81f31c7, extracted). The N hold buffer is designed for outn down to 0.9 V, which is vint 0.6 V above vdvcm, or 1.2 times full scale. Readings beyond that are not specified.
 
 Model
 -----
 
-model/channel.sv is a real-number SystemVerilog model of the channel with the same ports, driven by rtl/sequencer.sv. Its parameters come from block runs at the same corner (the integrator's effective capacitance, steps, leakage and input error, the single-to-differential gains and offsets, the hold's time constant, pedestal and droop, and the supply current). Against one full-scale frame on transistors with the extracted core it reads 0.998 V against 0.996 V at tt, 0.17% high, and 0.12% and 0.19% high at ss and ff (row model_agreement, at most 1%, sign-off run of commit 81f31c7). It reads high because it takes Cf from the schematic integrator, while the drawn core puts about 73 fF of wiring between vint and the bank plates in parallel with 32 pF.
+model/channel.sv is a real-number SystemVerilog model of the channel with the same ports, driven by rtl/sequencer.sv. Its parameters come from block runs that the model bench makes at the same corner:
+
+- the drawn core, extracted, with its frame lines driven through the kit's buffers as the sequencer drives them: Cf as a bank value and a part common to every setting, the charge that the window's open and close leave on Cf at each of the four settings, and the charge per ampere that light on across each edge leaves, the open's from runs with the light on through reset and off 8 us into the window and the close's as the rest of what light on throughout leaves, each as a part common to every setting and a part over Cf;
+- the integrator alone: the summing-node leak as a part on the node and a part for each selected bank, the input error as a time constant INPUT_TAU over Cf, fitted from ramps at 32 and 8 pF, and the swing below vdda from a run at eight times full scale;
+- the single-to-differential stage: the follower's and the inverter's gains and offsets;
+- the hold: its time constant, and each side's pedestal and droop with its inputs swung after the sample edge as the next frame swings them;
+- the noise deck at 32 and 8 pF: the reading noise.
+
+``doc/model_records.rst`` lists every parameter at each corner. Against the channel on transistors with the extracted core, the model reads full scale at 32 pF and 128 us within 0.033% at tt, 0.069% at ss and 0.034% at ff, low at each (row model_agreement), and a frame at 8 pF and 16 us at that setting's full scale with 5 nA of dark current on both diodes within 0.075%, 0.087% and 0.070% (the N held output at each corner; Vdiff alone within 0.044%, 0.077% and 0.047%) on Vdiff and on each held output in % of its half of Vdiff (row model_agreement_small), both at most 1% (sign-off run of commit de80c48).
+
+The model draws one normal value a frame for each integrator and each hold side, with NOISE_SEED as its seed, so a system bench sees the reading spread of the transistors. Their rms comes from the noise deck's estimate at 32 and 8 pF (128 us), the integrators' terms at vint and the rest at the held outputs, and the integrators' draw is interpolated over 1 / Cf between the two settings. Over 1,000 dark frames the model's Vdiff spreads by 86.70 uV at 32 pF against the estimate's 88.59 uV at tt (2.1% low) and 201.1 uV at 8 pF against 204.1 uV (1.5% low), the same fractions at ss and ff because the seed draws the same values there (``make records`` on commit de80c48). The draws reproduce the spread of Vdiff; how the stage's and the bias's noise divides between the two held outputs is not modelled. With the four NOISE parameters at zero the model is silent, as the agreement rows run it.
+
+The model is linear apart from the integrators' swing, holds no mismatch, and takes each corner's parameters at that corner's one temperature and supply. It leaves out the active integrator's pull on the replica, about 3 parts in 10,000 of the active's swing in the core's light runs, 0.03% of Vdiff. The charge of the window's open depends on the order of the reset and integrate edges at the core: half a nanosecond of skew moves it by some 15 fC at 8 pF, 1.7 mV on each integrator, which Vdiff does not see and the held outputs' common level does (design notes).
 
 Known limitations
 -----------------
@@ -438,7 +456,6 @@ These cases of the design review are still open. Each line gives what closes it.
 - No light shield (DR-24). No junction of the core is under metal and the summing-node switches have no guard ring, so light on the replica's summing-node junctions is read as dark current and subtracted. The core's redraw puts a vssa-tied shield of two metal layers over every junction.
 - The covered diode can read light (DR-34). Red and near-infrared light makes carriers deep below the lit diode that diffuse tens of micrometres. You must place the covered diode beside the lit one on one isotherm, not interleaved, ring it with a vdda n-well and cover it at least 20 um past its junction. The core's redraw brings pd_lit and pd_dark out side by side near its axis.
 - The two halves sit apart (DR-23, DR-25). The two integrators' summing-node switches are about 330 um apart, so a temperature difference between them moves their leaks apart by about 7% a kelvin, and their bottom-plate tracks, a bias line beside a switch line and the S2D pair are not drawn for matching. The core's redraw puts both switch blocks back to back at its axis.
-- The model is right only at the setting of its row (DR-26 to DR-30). Its input error and leak are fitted at 32 pF, so at 8 pF and 16 us it reads about 0.3% off, it does not count light that is on as the window opens, and the planted hold fault does not reach the model row. The model's revision fits both settings and adds a second agreement row.
 - Gate overshoot at 3.6 V (DR-20). The latch node of each level shifter goes up to 83 mV beyond a rail for less than a nanosecond (see Gate stress).
 - The parking capacitor is 8 pF (DR-32), not the 6 pF of the plan's noise budget, because three 2 pF units cannot be centred in the core's array. The core's redraw may size it anew.
 - Not yet one macro (DR-35). Only the core is drawn. The hold, the bias and the level shifters are schematics with estimated wire loads, there is no LEF, and the settling and droop rows do not see the switch lines that will cross the macro. The channel's assembly as one shielded macro closes it.

@@ -118,10 +118,37 @@ Control-language traps
    In an ngspice if, a ``|`` is read as an output redirect, so conditions use ``or``, and comparisons inside a let use ``gt`` and ``lt``, because a ``>`` there is a redirect too (the offset read stopped on it). String comparison in if does not work, so the stability bench numbers its states and loops. A variable inside a vector name is written ``const.$figure``, because ``const.{$figure}`` is not expanded in an expression.
 
 Model bench
-   The model bench runs four block decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with a start-up file written into its run folder from the kit's, one thread and ten printed digits. The integrator deck runs a dark ramp at 32 pF and light ramps at 32 and 8 pF, so the effective capacitance comes out as a bank value plus a part common to every setting, which carries the finite loop gain. With ngspice's default six digits the dark ramp of 27 C read exactly zero and the two ramps gave a common part of exactly zero, so the start-up file asks for ten. The hold deck first started tracking 2 us into the run, which left the hold node without a DC path at the operating point, and the supply deck had track low for the same reason. Both failed gmin and source stepping, so both now track from the start.
+   The model bench runs its block decks through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with a start-up file written into its run folder from the kit's and one thread. With ngspice's default six digits the dark ramp of 27 C read exactly zero and the two ramps gave a common capacitance of exactly zero, and the start-up file was set to print ten digits, which this note once said had mended it. It had not (DR-28): meas keeps seven significant digits of each reading, so a difference of two absolute voltages near 2 V is quantised at 1 uV, and the dark ramp still read 0 at tt and ss in the sign-off run of commit 81f31c7. The decks now read deviations, vint and each held output less vcm and the swing less vdda, which resolve 0.1 uV at full scale and far less near zero: the dark ramp at 32 pF over 126 us reads 0.47 uV at tt and 8.2 nV at ss (hand runs of the integrator deck). The hold deck first started tracking 2 us into the run, which left the hold node without a DC path at the operating point, so it tracks from the start.
 
 Model against the extracted core
-   The model reads full scale 0.17% above the channel on transistors at tt (0.99792 against 0.99619 V, model bench in the sign-off run of commit 81f31c7), and read 0.18% on the circuit of commit 626b671. The model takes Cf from the schematic integrator, while the drawn core runs vint's bottom-plate bus beside the bank plates, which on the core of commit 626b671 put 73 fF of wiring from vint to the four banks and the summing node in parallel with 32 pF, 0.23% of it. The replica carries the same, so the dark rows do not see it.
+   Until the model's revision the model took Cf from the schematic integrator and read full scale 0.17% above the channel on transistors at tt (0.99792 against 0.99619 V, model bench in the sign-off run of commit 81f31c7). The drawn core runs vint's bottom-plate bus beside the bank plates, which adds 74 fF to 32 pF (32.142 against 32.068 pF at tt), and its wiring moves the window-edge charges more: at 8 pF the schematic integrator leaves 14.9 fC on Cf as the window opens and 16.7 fC as it closes, the drawn core 8.9 and 26.4 fC. The first model run of the frame at 8 pF and 16 us with those charges read the held outputs 2.3 and 1.6 mV above the transistors at ss, 0.52% of a side's half of Vdiff. The model bench now takes Cf and the edge charges from a deck of its own on the drawn core, with 16 us windows at each setting and the sparse solver, whose single-ended readings KLU would bend (see KLU and single-ended drift). The integrator alone gives the leak, the input error and the swing. With Cf from the core the full-scale frame read 0.058% low at tt, and the frame at 8 pF 0.24% low on Vdiff, before the light at the edges below (hand runs of the model bench).
+
+Window-edge charges of each setting
+   The integrator deck's dark runs at every setting read the charge of the window's open as 14.9, 7.4, 3.1 and 0.2 fC at 8, 16, 24 and 32 pF (tt, schematic integrator), not one charge. The switches' charge at the open divides between the diode and the op-amp output, which the deselected banks load with up to 24 pF. The model carries an opening and a closing charge for each of the four settings, from the core deck.
+
+Opening charge and the order of the edges
+   The first core deck drove reset and integrate with 5 ns ramps through 50 Ohm, as the block decks do, and its replica integrator's step at the open at 8 pF read 1.74 mV above the replica's in the channel's frame at ss (1.55 against -0.19 mV over the first microsecond, with the same 5 nA of dark current and the same level before the edge to 0.01 uV). In the channel the sequencer's lines come through the kit's buffers, and reset falls at the core 0.47 ns after integrate rises; in the deck it fell 0.10 ns before. With the lines driven through sg13g2_buf_1 from 2 ns ramps, as the sequencer's drive gives them, reset fell 0.46 ns after integrate and the deck's step read -0.21 mV. So about half a nanosecond of skew between the two lines moves the charge of the open by some 15 fC at 8 pF, 1.7 mV on each integrator. Both integrators share the lines, so Vdiff does not see it, but the held outputs' common level does, and the drawn channel's routing of reset and integrate should keep their skew at the core as it is in this frame.
+
+Light on at the window's edges
+   The model counted only the diode's own input error at the edges, so the core deck's runs with light on throughout read 4.3 mV below the model 1 us after the open at 32 pF and 1 uA (tt). Through reset the op-amp output carries the diode's current, so vint sits 1.6 mV per uA below vcm there. The first fit took the light's charge at the open from the reading 1 us after it and at the close from the closing step, -36 and +68 fC per uA at 32 pF, and applied each to the light on at that edge. It matched a PWM pulse split across both edges on transistors (+0.126% against +0.137% at tt), but read a pulse that starts on the open 0.28% low where the transistors read it 0.026% low, and a pulse that starts on the close 0.53% high where the transistors read +0.020% (a run of the pwm_phase deck with those pulses, tt, extracted core). The reading 1 us after the open is not yet the open's whole share, and the split between the two edges was wrong, though their sum was right. The core deck now runs light that is on through reset and goes off 8 us into the window, and takes the open's share from the level after the close, +30 fC per uA at 32 pF and +25 fC at 8 pF (tt). A run with light that comes on 8 us before the close gave +1.4 fC per uA at both settings, which with the open's share adds up to the +32 fC of light on throughout at 32 pF but 4 fC short of it at 8 pF, so the close's share is now the total of the light run less the open's. The model gives the open's share to light that was on through the end of reset and the close's to light on just after it, so a pulse that starts on the open or stops on the close leaves neither.
+
+Noise deck at 8 pF
+   The model bench's run of the noise deck at 8 pF stopped on its flatness check: the summing node's gain read 2.543 at 1 MHz and 2.589 at 4 MHz at tt, 1.8% apart against the 1% that holds at 32 pF. At 8 pF the bank switch's pole lies four times lower. The check is now on the two readings of Cin, at most 0.43 pF apart at 32 pF, which is the former 1% there, and 0.6 pF at 8 pF, where they read 0.37 pF apart at tt and 0.44 pF at ff. The larger reading is kept, so the reset term is at most 1.5% high there.
+
+Hold deck's last reading
+   Once the hold deck's inputs swung after the sample edge, its last reading, 50 us after the edge, fell on the end of both the run and the input waveform, and ngspice stopped it as out of interval. The run goes 2 us further.
+
+Core deck's supply ramp at ss
+   The first core deck ramped its supplies from zero as the channel's fixture does, and stopped at ss and -40 C on "timestep too small" at vdda in its second run, with and without a 1 TOhm shunt on every node. The deck now starts with its supplies on and reset high, from the operating point of reset, and opens its window after 5.5 us.
+
+Sequencer bench and the model's input error
+   The first sign-off run of the fitted model failed the row sequencer_bench with four misses: the self-checking bench around the model read the held Vdiff at 8 pF and 16 us 0.375% low against its tolerance of 0.3%. The model's input error now goes as INPUT_TAU I / Cf, which at its default of 48 ns takes 0.375% off there, where the former INPUT_R took 0.13%. The bench judges the frame and not the analog path, so it runs the model with INPUT_TAU at zero and keeps 0.3%, which still catches one cycle of the longest window (0.8%): the planted fault window_one_short gave 224 misses (signoff sim of the sequencer bench with the patch applied to a copy).
+
+Model bench time
+   With its core deck, its noise runs and its second frame, the model bench ran its decks one after another in 5.6 to 7.6 minutes a corner in the first sign-off run of the fitted model, and the planted hold fault, which runs the model row at every corner, made the faults check 11 minutes long after 26 minutes of rows. The decks share no result, so the bench now runs them in three lanes at once, each lane one deck after another on one thread: both transistor frames with the hold and stage decks, the core deck, and the integrator deck with both noise runs. In the sign-off run of commit de80c48 the bench took 175 s at tt, 298 s at ss and 171 s at ff, the rows 22 minutes and the faults 4 minutes, with ``make records`` sharing the machine for the first 16 minutes. The integrator's light runs use a window of 16 us at that window's full scale, since the input error goes with the slope alone, and only its dark runs keep 128 us for the leak. The offset reads stop at 43 us, 1.5 us after valid rises, instead of 52 us, and gave the same samples to the last digit (signoff sim of the offset bench, samples 1 and 2).
+
+Planted hold fault after a comment changed
+   The hold switch's patch still carried the hold capacitor's comment from before the hold band was halved, and ``git apply --check`` refused it. The patch is rewritten against the schematic, with the same one-net slip.
 
 Model frame testbench and PWM light before power-up
    The first model record of PWM light read 6.4% low with the pulse split across the window's close. The frame testbench powers the model up at 5 us and set the light there, which cancelled a pulse that had started at 3.5 us and whose tail falls inside the window. The testbench now leaves the light to the PWM source once one is given.

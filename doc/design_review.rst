@@ -91,7 +91,7 @@ The plan of the channel was read by reviewers who had only the specification and
      - With the diode on the summing node through reset, its current flows in the reset switch and Cf opens holding I Ron, so the reading depends on T and late light in reset is partly counted.
      - Costs margin
      - The diodes rest off the summing node through reset, so none of their current flows in the reset switch. They were parked on vcm through reset and a settle cycle until DR-41. Since then they rest on their op-amp outputs through a 5-cycle reset, and the window opens on the edge on which reset falls and integrate rises.
-     - Covered: the channel and linearity benches run the frame through the sequencer RTL, and the row ``model_agreement`` compares one full-scale frame at T = 128 us on transistors, with the extracted core, against the model. Light that is on as the window opens now leaves the op-amp's input error of carrying it on the summing node, which ``pulsed_light`` sees in its pulse split across both edges. The model does not count it (Known limitations in the README).
+     - Covered: the channel and linearity benches run the frame through the sequencer RTL. The model has no term that depends on T, and two rows hold it to the transistors with the extracted core at every corner: ``model_agreement`` at 32 pF and T = 128 us and ``model_agreement_small`` at 8 pF and T = 16 us with 5 nA of dark current, so a reading that moved with T would part them. Each bounds such a term only to its limit of 1%; the former Ron Cf / T would be 0.12% at 8 pF and 16 us. Light that is on as the window opens leaves the op-amp's input error of carrying it on the summing node: ``pulsed_light`` sees it in its pulse split across both edges, and the model now counts it per ampere of light on through the end of reset, from the edge runs of its core deck.
    * - DR-14
      - The summing nodes leak about 80 pA each at ff and 125 C, which cancels in Vdiff only as far as they leak alike, and the steering swap adds one more junction to each.
      - Costs margin
@@ -156,27 +156,27 @@ The plan of the channel was read by reviewers who had only the specification and
      - The model's input error was fitted at 32 pF and reads 0.28% off at 8 pF and 16 us.
      - The model is wrong at 8 pF
      - A time constant over Cf, fitted from both ramps.
-     - Open, for the model's revision.
+     - Covered: the model's input error is INPUT_TAU I / Cf, the mean of the 32 and 8 pF ramps of the integrator deck, and the row ``model_agreement_small`` holds a frame at 8 pF and 16 us to 1% at every corner. The test ``model_parameters`` (known-input) derives 52 ns from errors of 50 and 54 ns.
    * - DR-27
      - The 32 pF dark leak corrects the 8 pF ramp, so the model's stray capacitance goes negative at ff.
      - The model is wrong at 8 pF hot
      - A dark run at 8 pF, the leak as a summing-node and a bank term, a failure on a negative stray capacitance.
-     - Open, for the model's revision.
+     - Covered: the integrator deck runs dark at 32 and 8 pF, and each light ramp is corrected by its own setting's dark ramp. The model's leak is LEAK_NODE_A plus LEAK_BANK_A for each bank selected. The model takes its capacitance from its core deck, and a negative stray capacitance of either deck fails the bench. The tests ``model_parameters`` known-capacitance and known-leak derive both settings, and negative-stray and negative-stray-integrator fail on 7.9 pF against banks of 8.1 pF.
    * - DR-28
      - The block decks measure absolute voltages, which meas rounds to 1 uV.
      - Block figures are rounded
      - Measure deviations.
-     - Open, for the model's revision.
+     - Covered: the integrator, core and hold decks read vint, vdvcm and the held outputs less vcm, and the swing less vdda, so their figures resolve 0.1 uV at full scale. The dark ramp of the integrator deck reads non-zero at every corner. The deck prints the span it measures and droop is taken over it, 48 us. The design note on the ten printed digits is corrected.
    * - DR-29
      - The agreement row sees little of the model at T = 128 us and no dark current.
      - The agreement row sees little of the model
      - A second agreement frame at 8 pF and 16 us with 5 nA of dark current.
-     - Open, for the model's revision.
+     - Covered: the row ``model_agreement_small``, at most 1% at every corner on Vdiff and on each held output in % of its half of Vdiff, with the frame's window-edge charges, leak and light at the edges in play. DR-13 says what each agreement row covers.
    * - DR-30
      - The hold deck holds its inputs still, so a conducting hold switch barely moves the model's parameters.
      - The planted model fault does not reach the model
      - Swing the hold deck's inputs after the sample edge, and name the model row in the fault.
-     - Open, for the model's revision.
+     - Covered: the hold deck takes its inputs back to vcm 1 us after the sample edge and up again over the next window, as the next frame does, and reads the held value where valid rises. The planted fault ``hold_switch_gate_on_track.patch`` stands in two entries, ``hold_switch_droop`` for ``spec:hold_droop`` and ``hold_switch_model`` for ``spec:model_agreement``, and the configuration's comment says so.
    * - DR-31
      - Halving the hold band doubles the hold path's lag, which a 4-cycle stop no longer lets die out (0.9 to 1.9 mV on settling, 0.23 to 0.47% on pulsed light).
      - Breaks settling and pulsed_light at ss

@@ -26,7 +26,7 @@ A 128 us window on 32 pF turns 125 nA into 0.5 V at the integrator and 1.0 V of 
 
 ## Results
 
-Every figure below comes from the sign-off run of commit 81f31c7, that is `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone (the sign-off run of commit 0bf14c1). Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling, droop and leak-difference benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only, with parallel fingers merged into one device each by `layout/merge_fingers.tcl`) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
+Every figure below comes from the sign-off run of commit 81f31c7, and the two model rows from that of commit de80c48, that is `signoff run signoff/mitlux.toml`, with the whole channel on transistors and the sequencer RTL in co-simulation, and from `signoff run signoff/core.toml` for the drawn core alone (the sign-off run of commit 0bf14c1). Each row holds at the three locked corners: tt at 3.3 V and 27 C, ss at 3.0 V and -40 C with the passives at wcs, and ff at 3.6 V and 125 C with the passives at bcs. The settling and phase-margin rows also run each corner at -40 and 125 C, and the droop row at 125 C. Every whole-channel bench and the settling, droop and leak-difference benches simulate the extracted core (Magic's extraction of `build/layout/core.gds`, capacitance only, with parallel fingers merged into one device each by `layout/merge_fingers.tcl`) with the other blocks as schematics. signoff marks these figures "on the schematic" in its table, while its run folder holds the extraction of the core (`netlists/core.spice`) that they simulate. The noise and stability benches open loops inside the core, so they simulate its schematic blocks with the wire loads of the extraction.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ Every figure below comes from the sign-off run of commit 81f31c7, that is `signo
 | Phase margin, inverter | at least 60 deg | 68.2 deg | ff, 125 C | schematic with extracted wire loads |
 | Phase margin, hold buffers | at least 60 deg | 66.9 deg | ff, -40 C | schematic with extracted wire loads |
 | Supply current | at most 0.6 mA | 0.453 mA, 0.455 mA with the sequencer | tt | extracted core, sequencer from the flow's power report |
-| Model against the extracted core, full-scale Vdiff | at most 1% | 0.19% | ff | model against extracted core |
+| Model against the extracted core, full-scale Vdiff at 32 pF and 128 us | at most 1% | 0.069% | ss | model against extracted core |
 | Sequencer bench and reset test | 0 failures, 0 unknown outputs | 0 and 0 | no corner | RTL and synthesised netlist in Icarus |
 | Sequencer flow, routing violations | none | 0 | slow and fast logic corners | OpenROAD flow |
 | Sequencer flow, setup and hold slack with a 5% derate | at least 0 ns | 499.46 ns setup, 0.102 ns hold | slow (setup), fast (hold) | OpenROAD flow |
@@ -60,9 +60,10 @@ The project's own configuration adds these rows, at every corner unless stated:
 | Offset, zero-light Vdiff at 8 pF, 32 mismatch samples at tt, T = 16 us | at most 20 mV | 6.54 mV (mean -0.36, standard deviation 2.20 mV) | tt, sample 11 | extracted core |
 | Summing-node leak at 8 pF, zero light | -10 to 10 pA | -4.03 pA | ff | integrator schematic |
 | Vdiff error of a 20% leak difference at 8 pF and 128 us | -1 to 1 mV | -0.024 mV | ff | extracted core |
+| Model against the extracted core at 8 pF and 16 us, 5 nA of dark current on both diodes, Vdiff and each held output | at most 1% | 0.087% | ss | model against extracted core |
 | Dark rejection of the core alone (signoff/core.toml) | at most 1 mV | 0.003 mV | ff | extracted core, Magic's netlist before the finger merge |
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds, for both integrators, every charge that a frame freezes on the summing node: kT C of reset with the op-amp noise on the node, kT C of the diode joining at the window's open and leaving at its close with the op-amp noise that it takes along, and the integrator op-amps' flicker at a bound of the gain it sees over a frame. Each kT C term is checked against the noise of its own switches, and the larger counts. The estimate reads 81.1 dB, and the other end of its method's spread 81.8 dB. The offset rows run 32 fixed-seed mismatch samples each. Because each diode now rests on its op-amp's output through reset and the parking capacitor's plate floats through the window, the integrators' offset difference reaches Vdiff at 2 at every setting, and not at 6.5 at 8 pF as it did in the circuit before, whose 32 samples at 8 pF had a standard deviation of 7.35 mV. The model bench simulates the integrator, the single-to-differential stage, the hold and the supply as schematic blocks at each corner, runs the real-number model `model/channel.sv` with those parameters in Icarus, and compares its full-scale Vdiff with one frame of the channel on transistors with the extracted core. `signoff/pending` is empty: every row is built and met, and both configurations ended SIGNOFF PASS in those runs, with the three planted faults of the channel and the layout fault of the core caught. The datasheet, `doc/datasheet.rst`, gives every figure with its corner and source, and `doc/model_records.rst` holds the records that run on the model (linearity over 50 levels, full scale at all 32 settings and PWM light over a whole period of phase). The section Known limitations below lists the review cases that are still open.
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench runs .noise of the integrating and tracking circuit from 1 Hz and adds, for both integrators, every charge that a frame freezes on the summing node: kT C of reset with the op-amp noise on the node, kT C of the diode joining at the window's open and leaving at its close with the op-amp noise that it takes along, and the integrator op-amps' flicker at a bound of the gain it sees over a frame. Each kT C term is checked against the noise of its own switches, and the larger counts. The estimate reads 81.1 dB, and the other end of its method's spread 81.8 dB. The offset rows run 32 fixed-seed mismatch samples each. Because each diode now rests on its op-amp's output through reset and the parking capacitor's plate floats through the window, the integrators' offset difference reaches Vdiff at 2 at every setting, and not at 6.5 at 8 pF as it did in the circuit before, whose 32 samples at 8 pF had a standard deviation of 7.35 mV. The model bench takes the model's parameters at each corner from block runs: the drawn core, extracted, for Cf, the window-edge charges of each setting and the charge of light on at each edge; the integrator alone for its leak, input error and swing; the single-to-differential stage and the hold as schematics; and the noise deck at 32 and 8 pF for the model's reading noise. It runs the real-number model `model/channel.sv` with them in Icarus and compares two frames with the channel on transistors with the extracted core: full scale at 32 pF and 128 us, and full scale at 8 pF and 16 us with 5 nA of dark current on both diodes, the second on Vdiff and on each held output. `signoff/pending` is empty: every row is built and met, and both configurations ended SIGNOFF PASS in the sign-off run of commit de80c48, with the layout fault of the core and the channel's three planted faults caught, the hold switch's slip by both the droop row and the model row. The datasheet, `doc/datasheet.rst`, gives every figure with its corner and source, and `doc/model_records.rst` holds the model's parameters at each corner and the records that run on the model (linearity over 50 levels, full scale at all 32 settings, PWM light over a whole period of phase and the reading noise of 1,000 frames). The section Known limitations below lists the review cases that are still open.
 
 PWM light reads the same wherever its pulse falls in the window, because the window closes eight cycles before the sample edge and the held value is taken from integrators that stand still. The bench `pwm_phase` reads a 12.8 us pulse of 1.25 uA mid-window, ending at the window's close, split across both edges and starting at the open. The pulse that ends at the close reads lowest, because the light still on leaves its input error on the parked diode, and the split one highest, because light on as the window opens leaves the op-amp's input error of carrying it through reset on the summing node.
 
@@ -73,7 +74,6 @@ These cases of the design review (`doc/design_review.rst`) are still open. Each 
 - No light shield (DR-24). No junction of the core is under metal and the summing-node switches have no guard ring, so light on the replica's summing-node junctions is read as dark current and subtracted. The core's redraw puts a vssa-tied shield of two metal layers over every junction.
 - The covered diode can read light (DR-34). Red and near-infrared light makes carriers deep below the lit diode that diffuse tens of micrometres. Place the covered diode beside the lit one on one isotherm, not interleaved, ring it with a vdda n-well and cover it at least 20 um past its junction. The core's redraw brings pd_lit and pd_dark out side by side near its axis.
 - The two halves sit apart (DR-23, DR-25). The two integrators' summing-node switches are about 330 um apart, so a temperature difference between them moves their leaks apart by about 7% a kelvin, and their bottom-plate tracks, a bias line beside a switch line and the S2D pair are not drawn for matching. The core's redraw puts both switch blocks back to back at its axis.
-- The model is right only at the setting of its row (DR-26 to DR-30). Its input error and leak are fitted at 32 pF, so at 8 pF and 16 us it reads about 0.3% off, it does not count light that is on as the window opens, and the planted hold fault does not reach the model row. The model's revision fits both settings and adds a second agreement row.
 - Gate overshoot at 3.6 V (DR-20). The latch node of each level shifter goes up to 83 mV beyond a rail for less than a nanosecond, so a driver sees up to 3.68 V across gate and source. No fix is planned beyond the datasheet's gate-stress section.
 - The parking capacitor is 8 pF (DR-32), not the 6 pF of the plan's noise budget, because three 2 pF units cannot be centred in the core's array. The core's redraw may size it anew.
 - Not yet one macro (DR-35). Only the core is drawn. The hold, the bias and the level shifters are schematics with estimated wire loads, there is no LEF, and the settling and droop rows do not see the switch lines that will cross the macro. The channel's assembly as one shielded macro closes it.
@@ -143,4 +143,4 @@ Run one bench while you work, for example the channel at the typical corner with
 signoff sim signoff/mitlux.toml channel --corner tt_3v3_27c
 ```
 
-The records that are too long for CI are make targets, and each writes its results whether they pass or fail. `make records` runs the model records into `doc/model_records.rst` (about 12 minutes). `make curves` runs the dark-current curve on transistors at three temperatures (about 5 minutes on 8 cores). `make plots` then draws the datasheet's curves from the last sign-off run, the records and the curves. `make crossings` runs each block's shortest bench once at the crossings of the corners (about 35 minutes on 8 cores) and writes its summary to `build/crossings/summary.txt`.
+The records that are too long for CI are make targets, and each writes its results whether they pass or fail. `make records` runs the model records into `doc/model_records.rst` (about 19 minutes, beside a sign-off run). `make curves` runs the dark-current curve on transistors at three temperatures (about 5 minutes on 8 cores). `make plots` then draws the datasheet's curves from the last sign-off run, the records and the curves. `make crossings` runs each block's shortest bench once at the crossings of the corners (about 35 minutes on 8 cores) and writes its summary to `build/crossings/summary.txt`.
