@@ -84,7 +84,7 @@ proc write_deck {deck path changes} {
 # Each deck of the bench, with its folder, its changed lines and the lane it runs in
 # The decks share no result, so they run in three lanes at once, each lane one deck
 # after another on one thread: both transistor frames with the two short block decks,
-# the core deck's ten runs, and the integrator deck with both noise runs.
+# the core deck's eight runs, and the integrator deck with both noise runs.
 set decks {
     model_frame       benches/model_frame.sp       {}  a
     model_frame_small benches/model_frame_small.sp {}  a

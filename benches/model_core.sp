@@ -114,49 +114,42 @@ foreach run 0 1 2 3 4 5 6 7
   alterparam light_off = 1
   let lit = window_close - window_open
   if $run = 0
-    set name = dark32
     set active = dark32_active
     set replica = dark32_replica
     alterparam banks = 4
     alterparam light = 0
   end
   if $run = 1
-    set name = dark24
     set active = dark24_active
     set replica = dark24_replica
     alterparam banks = 3
     alterparam light = 0
   end
   if $run = 2
-    set name = dark16
     set active = dark16_active
     set replica = dark16_replica
     alterparam banks = 2
     alterparam light = 0
   end
   if $run = 3
-    set name = dark8
     set active = dark8_active
     set replica = dark8_replica
     alterparam banks = 1
     alterparam light = 0
   end
   if $run = 4
-    set name = full32
     set active = full32_active
     set replica = full32_replica
     alterparam banks = 4
     alterparam light = 1u
   end
   if $run = 5
-    set name = full8
     set active = full8_active
     set replica = full8_replica
     alterparam banks = 1
     alterparam light = 250n
   end
   if $run = 6
-    set name = open32
     set active = open32_active
     set replica = open32_replica
     alterparam banks = 4
@@ -165,7 +158,6 @@ foreach run 0 1 2 3 4 5 6 7
     let lit = 13.5u + 5n - window_open
   end
   if $run = 7
-    set name = open8
     set active = open8_active
     set replica = open8_replica
     alterparam banks = 1
