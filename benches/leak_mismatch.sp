@@ -57,6 +57,14 @@ set dark_vdiff = "$&held"
 * run again with 1 nA into the replica's diode pin
 * Its ramp turns the replica's dark drift into a current.
 echo "Running the dark frame with 1 nA on the replica"
+* start the run from the parsed circuit, as the first
+* A run begun from the state of the run before can stop in the supply ramp on
+* "timestep too small" at vdda, as the third does at ss_3v0_m40c on the extracted
+* core. reset also undoes every alter, so the 8 pF setting is set again.
+reset
+alter @ven1[pwl] = [ 0 0 1 0 ]
+alter @ven2[pwl] = [ 0 0 1 0 ]
+alter @ven3[pwl] = [ 0 0 1 0 ]
 alter iextra dc = 1n
 tran 50n $t_end
 let replica = (v(outp) + v(outn)) / 2 - v(vcm)
@@ -82,6 +90,11 @@ set leak = "$&leak"
 echo "Running the dark frame with the replica leaking 20% more"
 let extra = 0.2 * $leak
 set extra = "$&extra"
+* start the run from the parsed circuit, with 8 pF set again
+reset
+alter @ven1[pwl] = [ 0 0 1 0 ]
+alter @ven2[pwl] = [ 0 0 1 0 ]
+alter @ven3[pwl] = [ 0 0 1 0 ]
 alter iextra dc = $extra
 tran 50n $t_end
 let vdiff = v(outp) - v(outn)

@@ -30,13 +30,16 @@ proc draw {} {
     set ::trunks {}
 
     # Floorplan, from the bottom: substrate rail, input pair (gates down),
-    # tail, NMOS mirror, substrate rail, then the NWell with the folding
-    # sources and PMOS cascodes between two well rails. The pair's 20 um
-    # fingers lift every band and rail above it by 10 um.
+    # substrate rail, tail, NMOS mirror, substrate rail, then the NWell with
+    # the folding sources and PMOS cascodes between two well rails. The pair's
+    # 20 um fingers lift every band and rail above it by 10 um. The rail
+    # between the pair and the tail keeps every part of their N+ diffusion
+    # within 20 um of a substrate tie (the kit's latch-up rule LU.b), which
+    # the bottom and middle rails, 46 um apart, cannot do alone.
     set cell_width 102.7
     set centre [expr {$cell_width / 2}]
     set lift 10.0
-    band pair 24.4 -1 20 {fa tail fb} {inn inp}
+    band pair 23.4 -1 20 {fa tail fb} {inn inp}
     band sink 25.4 1 8 {vssa tail} {vbn}
     band mirror 34.95 1 10 {xa ya vssa yb out} {xa vbcn}
     band lower 52.0 1 12 {xa fa vdda fb out} {vbp vbcp}
@@ -73,6 +76,9 @@ proc draw {} {
 
     check_fingers
     wire_cell {pair sink mirror lower upper} $lift
+    # tie the substrate between the pair and the tail, the strip's pSD 0.52 um
+    # clear of both diffusions
+    rail tie vssa ptap 24.1 24.7 0.75 [expr {$cell_width - 0.75}] 24.1 24.7
 
     say "running the trunks"
     # join the tail and the folding nodes, with fa and fb mirrored about the centre
@@ -94,7 +100,7 @@ proc draw {} {
         route vdda $x {well lower upper top}
     }
     foreach x {3 20 84 100} {
-        route vssa $x {bottom sink mirror middle}
+        route vssa $x {bottom tie sink mirror middle}
     }
 
     # extend the bias lines across the cell and join the PMOS gate lines between rows
