@@ -78,6 +78,9 @@ Loads on the integrator outputs
 Core area
    The core is 431 by 486 um against the 450 by 350 um of the plan (431 by 476 um before the integrator pair of DR-41). The two rows of op-amps are 73 and 83 um tall and do not fit with the 17-line control and bias bus in the 60 um that the capacitor array leaves.
 
+Substrate ties of the integrator op-amp (LU.b)
+   The kit's latch-up rule LU.b asks that every part of N+ Activ outside NWell lie within 20 um of a substrate tie. In ota_n the input pair's 20 um fingers stood between the cell's bottom and middle substrate rails, 46 um apart, so the top 3 um of the pair and the bottom 2 um of the tail lay up to 23.1 um from a tie, four areas in the core. signoff's DRC runs the kit's deck, whose LU.b flags only an N+ shape of which no part lies within 20 um, so the sign-off runs passed it. The pair now sits 1 um lower and a 0.6 um vssa strip runs between the pair and the tail, on the cell's four vssa trunks, with the cell's size and pins unchanged. The pair's gate lines now run 0.35 um from the bottom rail, which adds 1.5 fF to each summing node (168.0 against 166.5 fF in Magic's extraction) and 20 fF to vcm. The loop fixture keeps 167 fF on each summing node, within 1 fF of it, and in the sign-off run of commit 8a3f5b1 every row's worst figure reads as the datasheet gave it before to the printed digit, except the mismatch rows (see Mismatch draws and the netlist's order) and the core's own row (0.0022 mV at tt, where it read 0.003 mV at ff). A KLayout run of LU.b and LU.a on every part of the diffusion, outside CI, finds no N+ part outside NWell beyond 20 um of a substrate tie and no P+ part in NWell beyond 20 um of a well tie on the layout of commit 8a3f5b1. The kit's whole deck, run on the core before and after the strip, reports the same rules, all of them density rules, which signoff judges only on cells marked for density.
+
 Benches and sequencer
 ---------------------
 
@@ -174,6 +177,9 @@ Offset at 8 pF (DR-18)
 Offset by the steering (DR-41)
    The same circuit over 32 samples on a 16 us window read a mean of 1.97 mV, a standard deviation of 7.35 mV and at worst 17.56 mV at 8 pF, and 0.91, 4.40 and 11.22 mV at 32 pF (signoff sim of offset and offset_small at tt with 32 samples, extracted, on the circuit of commit 1f546da). The diode and the parking capacitor each joined the summing node from vcm once a window, so each moved C times the op-amp's offset onto Cf. Two changes take that out. Reset now lasts 5 cycles and the window opens on the edge on which it falls, with no settle cycle, and through reset each diode rests on its op-amp's output (xdparkn and xdrestn in series), which is shorted to the summing node and so sits at its level, offset included. Through the stop and gap the diode rests on vcm through xdparkn and xdvcmn, gated by resetb, which had driven nothing since the array became NMOS-only. The parking capacitor's plate is no longer held at vcm in the window. It floats and brings back at the close the charge it took at the open. The first cut read a mean of 0.15 mV and a standard deviation of 3.49 mV at 8 pF and 3.48 mV at 32 pF, the same at both settings as intended (signoff sim, 32 samples). The rest was the op-amps, and the larger pairs above bring it to 2.20 mV at 8 pF and 2.21 mV at 32 pF (the sign-off run of commit 81f31c7). That is just above the aim of 2 mV, and the worst sample, 6.54 mV at 8 pF, is above the aim of 5 mV. Split over 32 samples at 8 pF before the S2D pair changed, the integrators gave 1.26 mV and the hold 0.91 mV, and the S2D stage alone now gives 1.49 mV (scratch runs, signoff sim at tt). Larger folding sources and mirrors in opamp_s2d and ota_n, and larger pairs in the hold buffers, would take the rest, the integrators' part with the core's redraw.
 
+Mismatch draws and the netlist's order
+   ngspice draws the kit's mismatch for each device in the order of the netlist, and Magic writes the core's devices in an order that follows the drawing. The substrate strip of ota_n (see Substrate ties of the integrator op-amp) left the circuit as it was but reordered the extraction, so every mismatch row drew another set of samples. At 32 pF the 32 samples of offset moved from a mean of -0.37 mV, a standard deviation of 2.21 mV and a worst of 6.52 mV (sample 11) to -0.66, 2.76 and 8.60 mV (sample 20), and at 8 pF from -0.36, 2.20 and 6.54 mV to -0.65, 2.76 and 8.62 mV. The worst of the 8 dark-rejection samples moved from 0.010 mV (sample 6) to 0.0096 mV (sample 8). (Sign-off runs of commits 81f31c7 and 8a3f5b1, extracted.) An estimate of a standard deviation from 32 samples has a spread of about 13%, so two independent sets differ by 0.55 mV or more about one time in five. Pooled, the 64 samples at 32 pF give about 2.5 mV. The finger merge keeps Magic's order, so a later change to the drawing can move these rows again.
+
 Light in reset with the diode on the output
    In the first cut of the new steering xdparkn was 6 um and xdrestn 3 um. A PWM pulse split across both window edges then read 0.27% above the same pulse mid-window (signoff sim of pwm_phase at tt, extracted), against the project's 0.2%. Through reset the diode's current flows in those two switches, and their drop of about 5 mV at 1.25 uA joined the summing node with the diode. Both are now 30 um, like the steering switch. What remains is the op-amp's input error of carrying the diode's current on its output, about I/gm, which the parking capacitor and the summing node's own capacitance keep as reset opens. The split pulse reads 0.153% high and the worst phase is 0.153% (ff, the sign-off run of commit 81f31c7), against 0.112% before the change. The same first-cut run once stopped with "time reversal in Icarus Shim VPI" from d_cosim at 441.5 us, where the light's edge, the fall of reset and the rise of integrate meet. It did not recur in the runs after the switches were widened.
 
@@ -188,6 +194,9 @@ Parking capacitor kept at 8 pF
 
 Core's dark bench at ss on Magic's netlist
    With the diodes resting on the op-amp outputs through reset, the core's own row core_dark, which runs Magic's netlist of the core before the finger merge, stopped at ss and -40 C on "timestep too small" at vdda 2.79 us into the supply ramp, and printed no figure (signoff run of signoff/core.toml on commit 81f31c7). The channel's benches on the merged netlist ran through. A 1 TOhm shunt on every node with 50 transient iterations carried the ramp through in the deck, and the row reads 0.0008 mV at ss, 0.0021 mV at tt and 0.003 mV at ff (sign-off run of commit 0bf14c1). The shunt draws about 1.5 pA from each summing node, the same on both, which cancels in Vdiff. A run with the time step held to 20 ns was stopped unfinished.
+
+Leak-difference bench's third run at ss
+   With the substrate strip of ota_n the extraction changed, in its devices' order and by a few femtofarads, and the third run of leak_mismatch, with 20% more leak on the replica, stopped at ss and -40 C on "timestep too small" at vdda 2.8 us into the supply ramp, so the row gave no value (``make signoff`` with the strip drawn and the bench as it was). The first two runs went through, and each later run began from the state of the run before. 50 transient iterations stopped at the same instant. A 1 TOhm shunt on every node went through, but its current read as -12 pA of replica leak against -0.004 pA without it, so it was not kept. Each later run now starts from the parsed circuit with ngspice's reset, as the first does, and sets 8 pF again, since reset undoes every alter. A reset run with no added leak repeated the first run's held Vdiff to within 1e-12 V at ss (signoff sim of a scratch copy of the bench). The row now reads -0.00063 mV at tt, -0.000014 mV at ss and -0.024 mV at ff (sign-off run of commit 8a3f5b1).
 
 Transient operating points at power-up
    signoff notes that the operating point of channel, dark, leak_mismatch, linearity, settling, pwm_phase, overrange and core_dark converged only through ngspice's transient fallback (sign-off runs of commits 81f31c7 and 0bf14c1). In each of them vdda, dvdd and vcm ramp from zero over 5 us, so at t = 0 the supplies are at 0 V with only the 10 uA bias current flowing, and the hold nodes, the summing nodes and the level-shifter latches have no DC path, which leaves the matrix singular. The fallback starts every node at 0 V, which is the state of an unpowered channel. The sequencer holds reset from power-up, which rests both diodes on their op-amp outputs, the level shifters resolve while vdda ramps, and every figure is read after the first frame's 5 reset cycles, which start at 10.5 us, so no figure depends on the operating point.

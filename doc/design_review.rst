@@ -206,7 +206,7 @@ The plan of the channel was read by reviewers who had only the specification and
      - At cap_sel 0, tt and zero light the 8 samples of ``offset_small`` had a standard deviation of 9.0 mV against the 20 mV limit, so about 3% of parts would fail. The integrators' offset difference reached Vdiff at 2 (1 + (Cd + Cpark)/Cf), 6.5 at 8 pF, because the diode joined the summing node from vcm as the window opened and the parking capacitor as it closed.
      - Yield loss on the offset row
      - Reset lasts 5 cycles and each diode rests on its op-amp's output through it, at the summing node's own level, so it joins the node with no step as the window opens on the edge on which reset falls. The parking capacitor's plate floats through the window and brings back the charge it took. The integrators' offset now reaches Vdiff at 2 at every setting. The integrator op-amp's pair is 400/2 um and the single-to-differential op-amps' pair 200/2 um, four times the area each, and the latter's Miller capacitor 6 pF.
-     - Covered: ``offset`` and ``offset_small`` judge 32 fixed-seed samples each on a 16 us window. At tt they read a mean of -0.37 mV, a standard deviation of 2.21 mV and at worst 6.52 mV at 32 pF, and -0.36, 2.20 and 6.54 mV at 8 pF (the sign-off run of commit 81f31c7, extracted), against 0.91, 4.40 and 11.22 mV and 1.97, 7.35 and 17.56 mV on the circuit before (signoff sim of both benches with 32 samples on commit 1f546da's circuit). The aim of a standard deviation of at most 2 mV and a worst sample of at most 5 mV is not quite reached. Split over 32 samples at 8 pF before the S2D pair changed, the integrators gave 1.26 mV and the hold 0.91 mV, and the S2D stage alone now gives 1.49 mV (scratch runs, signoff sim at tt).
+     - Covered: ``offset`` and ``offset_small`` judge 32 fixed-seed samples each on a 16 us window. At tt they read a mean of -0.66 mV, a standard deviation of 2.76 mV and at worst 8.60 mV at 32 pF, and -0.65, 2.76 and 8.62 mV at 8 pF (the sign-off run of commit 8a3f5b1, extracted; the run of commit 81f31c7 drew another set of samples on the drawing before, and read -0.37, 2.21 and 6.52 mV at 32 pF), against 0.91, 4.40 and 11.22 mV and 1.97, 7.35 and 17.56 mV on the circuit before (signoff sim of both benches with 32 samples on commit 1f546da's circuit). The aim of a standard deviation of at most 2 mV and a worst sample of at most 5 mV is not reached. Split over 32 samples at 8 pF before the S2D pair changed, the integrators gave 1.26 mV and the hold 0.91 mV, and the S2D stage alone now gives 1.49 mV (scratch runs, signoff sim at tt).
    * - DR-42
      - The noise bench took the summing node's own capacitance from vint over the summing node at 1 kHz (1.456), where the op-amp's inner nodes add to it, and not where the ratio is flat (1.343 from 1 MHz), so it gave 4.6 pF in place of about 1.0 pF.
      - A stated figure is false
@@ -221,7 +221,7 @@ The plan of the channel was read by reviewers who had only the specification and
      - The review table's DR-7, DR-8, DR-10 and DR-12, the dark-current curve, the over-range prose, the design notes' model figures and the hold fault's comment described older circuits.
      - A stated figure is false
      - Each figure regenerated from the run of the circuit that lands, or withdrawn.
-     - Covered: the README, the datasheet and the design notes quote the sign-off run of commit 81f31c7. The dark-current curve (``make curves``) and the model records (``make records``) were run again on that circuit.
+     - Covered: the README and the datasheet quote the sign-off run of commit 8a3f5b1. The dark-current curve (``make curves``) and the model records (``make records``) were run again on that circuit, and the datasheet's curves drawn from those runs (``make plots``).
    * - DR-45
      - Eleven review cases were open while the README called every row built and met, and the datasheet said that dark current cancels up to 125 C with no caveat.
      - Open cases hidden from the user
